@@ -1,0 +1,34 @@
+* WURREN-HOLD top level
+
+.subckt wurren_hold VDD VSS RFIN IBIAS PD CLKOUT LOCKD ENABLE
+
+* BIAS
+Xbias VDD VSS IBIAS PD ibcp ibld ibv ibl wh_bias
+
+* CARRIER PATH
+Xlimiter VDD VSS RFIN ref PD ibl wh_limiter
+
+* LOOP
+Xpump VDD VSS up dn LOCKD PD park ibcp vctrl wh_charge_pump
+Xfilter vctrl VSS wh_loop_filter
+Xvco VDD VSS vctrl PD ibv ck_vco wh_vco
+Xckbuf ck_vco VSS VSS VDD VDD ck sky130_fd_sc_hd__clkbuf_4
+Xlock VDD VSS err relock PD ibld LOCKD wh_lock_detector
+
+* LOGIC
+Xcontrol VDD VSS ck LOCKD PD ref CLKOUT dn ENABLE err park relock up wh_control
+
+* WIRE LOADS
+* Estimates for a compact core: about 0.2 fF/um of metal 2 or 3.
+Cw_vctrl vctrl VSS 0.1p
+Cw_ref ref VSS 20f
+Cw_ck_vco ck_vco VSS 20f
+Cw_ck ck VSS 40f
+Cw_up up VSS 10f
+Cw_dn dn VSS 10f
+Cw_err err VSS 10f
+Cw_relock relock VSS 10f
+Cw_park park VSS 10f
+Cw_lockd LOCKD VSS 15f
+
+.ends wurren_hold

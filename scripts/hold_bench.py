@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Hold bench: the whole circuit locked to the carrier, through one pause and back."""
+
+import sys
+
+import carrier
+from loop_bench import BenchError, Corner, find_locked_vctrl, run_ngspice, whole_circuit
+from waveform import (CARRIER_PERIOD, MeasureError, column, crossings, hold_figures, read_wrdata)
+
+FIRST_RUN_STOP = 1.2e-6
+EARLIEST_CARRIER = 0.4e-6
+PERIODS_BEFORE_PAUSE = 45         # about 2.3 us for the lock detector and 1 us of locked carrier
+AFTER_PAUSE = 1.0e-6
+
+
+def replica_limiter(corner):
+    """A second limiter on its own carrier gives the limiter's delay at this corner."""
+    amplitude = corner.carrier_mv * 1e-3
+    return [
+        "Ibias_replica vdd ibias_replica 5u",
+        "Xbias_replica vdd 0 ibias_replica 0 open_cp_r open_ld_r open_v_r ibl_replica wh_bias",
+        f"Vcarrier_replica source_replica 0 sin(0 {amplitude:.6e} {carrier.CARRIER_HZ:.6e} 50n)",
+        "Rsource_replica source_replica rfin_replica 1k",
+        "Xlimiter_replica vdd 0 rfin_replica ref_replica 0 ibl_replica wh_limiter",
+        "Cwire_replica ref_replica 0 20f",
+        "Xload_replica ref_replica 0 0 vdd vdd load_replica sky130_fd_sc_hd__buf_2",
+    ]
+
+
+def limiter_delay(waves, vdd, start=50e-9, settle=0.5e-6):
+    time = column(waves, "time")
+    edges = [edge for edge in crossings(time, column(waves, "ref_replica"), vdd / 2, rising=True) if edge > settle]
+    if len(edges) < 4:
+        raise MeasureError("the replica limiter does not toggle with the carrier")
+    delays = [(edge - start) % CARRIER_PERIOD for edge in edges]
+    return sum(delays) / len(delays)
+
+
+def aligned_start(waves, vdd, delay):
+    """Carrier start so that its limited rising edges meet CLKOUT's rising edges."""
+    time = column(waves, "time")
+    edges = crossings(time, column(waves, "clkout"), vdd / 2, rising=True)
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    steady = [edge for edge, period in zip(edges[1:], periods) if abs(period / CARRIER_PERIOD - 1) < 0.01]
+    usable = [edge for edge in steady if edge - delay >= EARLIEST_CARRIER]
+    if not usable:
+        raise MeasureError("the VCO is not running steadily at 13.56 MHz (CLKOUT) in the first run")
+    return usable[0] - delay
+
+
+def main():
+    corner = Corner()
+    vlock, gain, found = find_locked_vctrl(corner)
+    print(f"vctrl_lock_v = {vlock:.5f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.3f}")
+
+    first = whole_circuit(corner, vlock, "Vsource source 0 0", FIRST_RUN_STOP, replica_limiter(corner), ["ref_replica"])
+    run_ngspice(first, corner.folder, "hold_first", minutes=20)
+    waves = read_wrdata(corner.folder / "waves.txt")
+    (corner.folder / "waves.txt").rename(corner.folder / "hold_first.txt")
+    delay = limiter_delay(waves, corner.vdd)
+    start = aligned_start(waves, corner.vdd, delay)
+    print(f"limiter_delay_ns = {delay * 1e9:.3f}")
+
+    pause_start, pause_end = carrier.pause_times(start, PERIODS_BEFORE_PAUSE)
+    stop = pause_end + AFTER_PAUSE
+    points = carrier.pwl_points(corner.carrier_mv * 1e-3, start, stop, pause_start, pause_end)
+    run_ngspice(whole_circuit(corner, vlock, carrier.pwl_source("Vsource", "source", points), stop),
+                corner.folder, "hold", minutes=50)
+    waves = read_wrdata(corner.folder / "waves.txt")
+    figures = hold_figures(waves, pause_start, pause_end, corner.vdd, gain)
+    lockd_rises = crossings(column(waves, "time"), column(waves, "lockd"), corner.vdd / 2, rising=True)
+    if lockd_rises:
+        print(f"lockd_rise_us = {lockd_rises[0] * 1e6:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"hold bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,185 @@
+"""Shared parts of the whole-circuit benches: corner settings, ngspice runs, the locked VCTRL search."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from waveform import MeasureError, crossings, read_wrdata, column
+
+ROOT = Path(__file__).resolve().parent.parent
+VCO_HZ = 27.12e6
+CARRIER_HZ = VCO_HZ / 2
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    """What signoff tells a command bench through its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.name = environ.get("SIGNOFF_CORNER", "unnamed")
+            self.carrier_mv = float(environ.get("SIGNOFF_CARRIER_MV", "10"))
+        except KeyError as missing:
+            raise BenchError(f"signoff did not set {missing}") from None
+        except ValueError as error:
+            raise BenchError(f"unreadable corner setting: {error}") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+
+    def preamble(self, title):
+        return "\n".join([
+            title,
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f'.include "{ROOT / "ip" / "wurren_hold.spice"}"',
+            f".param vdd={self.vdd}",
+            "Vdd vdd 0 {vdd}",
+        ])
+
+
+# NGSPICE
+def run_ngspice(deck_text, folder, name, minutes):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    log.write_text(done.stdout + done.stderr)
+    problems = [line for line in (done.stdout + done.stderr).splitlines()
+                if re.match(r"\s*(Error|ERROR|.*[Tt]imestep too small|.*singular matrix)", line)]
+    if done.returncode != 0 or problems:
+        raise BenchError(f"{name}: ngspice failed ({problems[0] if problems else 'exit ' + str(done.returncode)}); see {log}")
+    return log
+
+
+PD_PULSE = (1e-9, 4e-9)
+STEP, MAX_STEP = "0.5n", "1n"
+SAVED = ["clkout", "enable", "lockd", "xdut.vctrl", "xdut.xfilter.c1", "xdut.ref", "xdut.up", "xdut.dn"]
+
+
+def whole_circuit(corner, vlock, rf_source, stop, extra=(), extra_saved=(), title="* Whole circuit"):
+    """The top level with its bias, carrier through 1 kohm and output loads, C1 and C2 charged to vlock.
+
+    A short PD pulse resets the logic; the analog blocks start from their operating point.
+    """
+    volts = corner.vdd
+    saved = [*SAVED, *extra_saved]
+    lines = [corner.preamble(title)]
+    lines += [
+        "Ibias vdd ibias 5u",
+        f"Vpd pd 0 pwl(0 0 {PD_PULSE[0]:.3e} 0 {PD_PULSE[0] + 1e-10:.3e} {volts} "
+        f"{PD_PULSE[1]:.3e} {volts} {PD_PULSE[1] + 1e-10:.3e} 0)",
+        rf_source,
+        "Rsource source rfin 1k",
+        "Xdut vdd 0 rfin ibias pd clkout lockd enable wurren_hold",
+        *output_loads(["clkout", "lockd", "enable"]),
+        *extra,
+        f".ic v(xdut.xfilter.c1)={vlock:.6f} v(xdut.vctrl)={vlock:.6f}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "save " + " ".join(f"v({node})" for node in saved) + " i(vdd)",
+        f"tran {STEP} {stop * 1e9:.1f}n 0 {MAX_STEP}",
+        "wrdata waves.txt " + " ".join(f"v({node})" for node in saved) + " i(vdd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def output_loads(nodes):
+    """A sky130_fd_sc_hd__buf_2 input and 20 fF of wire on each digital output."""
+    lines = []
+    for node in nodes:
+        lines.append(f"Xload_{node} {node} 0 0 vdd vdd load_{node} sky130_fd_sc_hd__buf_2")
+        lines.append(f"Cwire_{node} {node} 0 20f")
+    return lines
+
+
+# LOCKED VCTRL
+def vco_sweep_deck(corner, voltages, stop_ns=1500):
+    lines = [corner.preamble("* VCO frequency against VCTRL, with its real load")]
+    lines.append("Ibias vdd ibias 5u")
+    for index, volts in enumerate(voltages):
+        lines += [
+            f"Xbias{index} vdd 0 ibias{index} 0 open_cp{index} open_ld{index} ibv{index} open_lim{index} wh_bias",
+            f"Ibias{index} vdd ibias{index} 5u",
+            f"Vc{index} vc{index} 0 {volts:.6f}",
+            f"Xvco{index} vdd 0 vc{index} 0 ibv{index} ck_vco{index} wh_vco",
+            f"Cw{index} ck_vco{index} 0 20f",
+            f"Xbuf{index} ck_vco{index} 0 0 vdd vdd ck{index} sky130_fd_sc_hd__clkbuf_4",
+            f"Cl{index} ck{index} 0 40f",
+            # The clock buffer drives the logic's flip-flops in the top level; 25 clock pins here.
+            f"Cpins{index} ck{index} 0 45f",
+        ]
+    saved = " ".join(f"v(ck{index})" for index in range(len(voltages)))
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"tran 0.02n {stop_ns}n 0 0.02n",
+        f"wrdata vco_sweep.txt {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settled_frequency(time, values, vdd, settle=0.5e-6):
+    edges = [edge for edge in crossings(time, values, vdd / 2, rising=True) if edge >= settle]
+    if len(edges) < 10:
+        raise MeasureError(f"only {len(edges)} clock edges after {settle * 1e6:.2f} us")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def sweep(corner, voltages, name):
+    run_ngspice(vco_sweep_deck(corner, voltages), corner.folder, name, minutes=10)
+    waves = read_wrdata(corner.folder / "vco_sweep.txt")
+    (corner.folder / "vco_sweep.txt").rename(corner.folder / f"{name}.txt")
+    time = column(waves, "time")
+    return [settled_frequency(time, column(waves, f"ck{index}"), corner.vdd) for index in range(len(voltages))]
+
+
+def bracket_root(voltages, frequencies, target):
+    """VCTRL where the frequency meets the target, by linear interpolation between neighbours."""
+    pairs = sorted(zip(voltages, frequencies))
+    for (v_low, f_low), (v_high, f_high) in zip(pairs, pairs[1:]):
+        if (f_low - target) * (f_high - target) <= 0 and f_high != f_low:
+            return v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), (f_high - f_low) / (v_high - v_low)
+    raise MeasureError(f"{target / 1e6:.3f} MHz is not reached between {pairs[0][0]:.3f} V and {pairs[-1][0]:.3f} V "
+                       f"({min(frequencies) / 1e6:.2f} to {max(frequencies) / 1e6:.2f} MHz)")
+
+
+def find_locked_vctrl(corner, tolerance=0.5e-3):
+    """VCTRL that gives 27.12 MHz with the VCO's real load, and the gain there in Hz/V."""
+    coarse = [0.3 + 0.1 * step for step in range(int(round((corner.vdd - 0.3) / 0.1)))]
+    frequencies = sweep(corner, coarse, "vco_coarse")
+    estimate, gain = bracket_root(coarse, frequencies, VCO_HZ)
+    for attempt in range(4):
+        fine = [estimate + offset for offset in (-5e-3, 0.0, 5e-3)]
+        frequencies = sweep(corner, fine, f"vco_fine{attempt}")
+        estimate_next, gain = bracket_root(fine, frequencies, VCO_HZ) if (
+            min(frequencies) <= VCO_HZ <= max(frequencies)) else (estimate + (VCO_HZ - frequencies[1]) / gain, gain)
+        residual = abs(frequencies[1] - VCO_HZ) / gain
+        if residual <= tolerance:
+            return estimate, gain, frequencies[1]
+        estimate = estimate_next
+    raise BenchError(f"VCTRL search did not settle within {tolerance * 1e3:.1f} mV")

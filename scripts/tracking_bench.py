@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Tracking bench: the whole circuit pulls in from 20 mV either side of the locked VCTRL, LOCKD low."""
+
+import sys
+
+import carrier
+from loop_bench import BenchError, Corner, find_locked_vctrl, run_ngspice, whole_circuit
+from waveform import MeasureError, column, error_pct, mean_between, mean_frequency, crossings, read_wrdata
+
+CARRIER_START = 0.3e-6
+STOP = 3.0e-6
+OFFSET = 20e-3
+WINDOW = 0.5e-6
+
+
+def tracking_figures(waves, vdd, stop):
+    """Supply current and CLKOUT frequency error over the last WINDOW of one run."""
+    time = column(waves, "time")
+    edges = crossings(time, column(waves, "clkout"), vdd / 2, rising=True)
+    supply = mean_between(time, column(waves, "i(vdd)"), stop - WINDOW, stop)
+    return {
+        "idd_ua": abs(supply) * 1e6,
+        "pull_in_error_pct": error_pct(mean_frequency(edges, stop - WINDOW, stop)),
+    }
+
+
+def worst(results, name):
+    return max(figures[name] for figures in results)
+
+
+def main():
+    corner = Corner()
+    vlock, gain, _ = find_locked_vctrl(corner)
+    print(f"vctrl_lock_v = {vlock:.5f}")
+    results = []
+    for sign, name in ((+1, "above"), (-1, "below")):
+        points = carrier.pwl_points(corner.carrier_mv * 1e-3, CARRIER_START, STOP)
+        deck = whole_circuit(corner, vlock + sign * OFFSET, carrier.pwl_source("Vsource", "source", points), STOP,
+                             title="* Tracking bench: whole circuit")
+        run_ngspice(deck, corner.folder, f"tracking_{name}", minutes=25)
+        waves = read_wrdata(corner.folder / "waves.txt")
+        (corner.folder / "waves.txt").rename(corner.folder / f"tracking_{name}.txt")
+        figures = tracking_figures(waves, corner.vdd, STOP)
+        print(f"pull_in_error_{name}_pct = {figures['pull_in_error_pct']:.5g}")
+        results.append(figures)
+    print(f"idd_ua = {worst(results, 'idd_ua'):.5g}")
+    print(f"pull_in_error_pct = {worst(results, 'pull_in_error_pct'):.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"tracking bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

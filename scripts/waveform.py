@@ -1,0 +1,150 @@
+"""Edge and frequency measurements on ngspice waveforms, used by the hold and tracking benches."""
+
+import math
+
+CARRIER_HZ = 13.56e6
+CARRIER_PERIOD = 1.0 / CARRIER_HZ
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(row)} values for {len(names)} names")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number}: value not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(waves, name):
+    for key in waves:
+        bare = key[2:-1] if key.lower().startswith("v(") and key.endswith(")") else key
+        if name.lower() in (key.lower(), bare.lower()):
+            return waves[key]
+    raise MeasureError(f"no vector {name} among {', '.join(waves)}")
+
+
+# EDGES
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level in one direction, by linear interpolation."""
+    if len(time) != len(values):
+        raise MeasureError("time and values differ in length")
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def edges_between(edges, start, stop):
+    return [edge for edge in edges if start <= edge <= stop]
+
+
+def mean_frequency(edges, start, stop):
+    """Mean frequency of the edges that fall inside [start, stop]."""
+    inside = edges_between(edges, start, stop)
+    if len(inside) < 3:
+        raise MeasureError(f"{len(inside)} edges between {start:.4g} s and {stop:.4g} s, at least 3 needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def error_pct(frequency, target=CARRIER_HZ):
+    return abs(frequency / target - 1.0) * 100.0
+
+
+def worst_period_deviation_pct(edges, start, stop, period=CARRIER_PERIOD):
+    inside = edges_between(edges, start, stop)
+    if len(inside) < 2:
+        raise MeasureError("fewer than two edges in the window")
+    return max(abs((later - earlier) / period - 1.0) * 100.0 for earlier, later in zip(inside, inside[1:]))
+
+
+def mean_between(time, values, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the run")
+    area = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+        value_left = values[index - 1] + (values[index] - values[index - 1]) * (left - time[index - 1]) / span
+        value_right = values[index - 1] + (values[index] - values[index - 1]) * (right - time[index - 1]) / span
+        area += 0.5 * (value_left + value_right) * (right - left)
+    return area / (stop - start)
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4g} s lies outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+# HOLD FIGURES
+def hold_figures(waves, pause_start, pause_end, vdd, gain_hz_per_v):
+    """Figures of one hold run. Times in seconds; the pause starts at the first missing edge."""
+    time = column(waves, "time")
+    half = vdd / 2.0
+    clock_edges = crossings(time, column(waves, "clkout"), half, rising=True)
+    enable = column(waves, "enable")
+    enable_falls = crossings(time, enable, half, rising=False)
+    enable_rises = crossings(time, enable, half, rising=True)
+    if time[-1] < pause_end + 4 * CARRIER_PERIOD:
+        raise MeasureError("the run ends too soon after the pause")
+
+    figures = {}
+    figures["lock_error_pct"] = error_pct(mean_frequency(clock_edges, pause_start - 1e-6, pause_start))
+    figures["pause_error_pct"] = error_pct(
+        mean_frequency(clock_edges, pause_end - 10 * CARRIER_PERIOD, pause_end))
+    figures["period_deviation_pct"] = worst_period_deviation_pct(clock_edges, pause_start - 1e-6, pause_end)
+
+    vctrl_mean = mean_between(time, column(waves, "vctrl"), pause_start - 1e-6, pause_start)
+    c1_mean = mean_between(time, column(waves, "vc1"), pause_start - 1e-6, pause_start)
+    figures["start_residual_pct"] = abs(gain_hz_per_v * (vctrl_mean - c1_mean)) / (2 * CARRIER_HZ) * 100.0
+
+    if value_at(time, enable, pause_start) < half:
+        raise MeasureError("ENABLE is low when the pause starts")
+    falls = [edge for edge in enable_falls if edge >= pause_start]
+    if not falls:
+        raise MeasureError("ENABLE never falls in the pause")
+    figures["enable_delay_ns"] = (falls[0] - pause_start) * 1e9
+
+    ringing_end = pause_end + 4 * CARRIER_PERIOD
+    figures["enable_early_rises"] = len(edges_between(enable_rises, falls[0], ringing_end))
+    # ENABLE low at the end of the run counts as a return at the end, so the row still fails.
+    if enable[-1] < half:
+        figures["enable_return_periods"] = (time[-1] - pause_end) / CARRIER_PERIOD
+    else:
+        last_rise = max(enable_rises, default=pause_end)
+        figures["enable_return_periods"] = max(0.0, last_rise - pause_end) / CARRIER_PERIOD
+    return figures

@@ -1,0 +1,165 @@
+import math
+
+import pytest
+
+from waveform import (CARRIER_HZ, CARRIER_PERIOD, MeasureError, crossings, error_pct, hold_figures, mean_between,
+                      mean_frequency, read_wrdata, worst_period_deviation_pct)
+
+VDD = 1.8
+
+
+def square(edges_up, stop, step=0.2e-9, rise=0.2e-9):
+    """A clock that rises at each of edges_up (crossing VDD/2 there) and falls half a period later."""
+    time, volts = [], []
+    moment = 0.0
+    ups = list(edges_up)
+    while moment <= stop:
+        level = 0.0
+        for index, up in enumerate(ups):
+            down = up + (ups[index + 1] - up) / 2 if index + 1 < len(ups) else up + CARRIER_PERIOD / 2
+            if up - rise / 2 <= moment < down + rise / 2:
+                level = min(1.0, (moment - (up - rise / 2)) / rise) * min(1.0, (down + rise / 2 - moment) / rise)
+                break
+        time.append(moment)
+        volts.append(level * VDD)
+        moment += step
+    return time, volts
+
+
+# EDGES
+def test_crossings_of_a_sine_fall_at_known_times():
+    time = [index * 1e-10 for index in range(2001)]
+    volts = [math.sin(2 * math.pi * 1e7 * moment) for moment in time]
+    rising = crossings(time, volts, 0.5, rising=True)
+    falling = crossings(time, volts, 0.5, rising=False)
+    assert rising[0] == pytest.approx(math.asin(0.5) / (2 * math.pi * 1e7), abs=2e-12)
+    assert falling[0] == pytest.approx((math.pi - math.asin(0.5)) / (2 * math.pi * 1e7), abs=2e-12)
+    assert len(rising) == 2 and len(falling) == 2
+
+
+def test_mean_frequency_and_error_catch_small_offsets():
+    period = CARRIER_PERIOD / 1.003
+    edges = [index * period for index in range(30)]
+    assert error_pct(mean_frequency(edges, 0, 1)) == pytest.approx(0.3, abs=1e-6)
+    doubled = [index * period * 2 for index in range(30)]
+    assert error_pct(mean_frequency(doubled, 0, 1)) == pytest.approx(abs(1.003 / 2 - 1) * 100, abs=1e-6)
+
+
+def test_mean_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        mean_frequency([1e-9, 2e-9], 0, 1)
+
+
+def test_worst_period_is_picked_in_both_orders():
+    long_first = [0, CARRIER_PERIOD * 1.04, CARRIER_PERIOD * (1.04 + 0.98)]
+    short_first = [0, CARRIER_PERIOD * 0.98, CARRIER_PERIOD * (0.98 + 1.04)]
+    assert worst_period_deviation_pct(long_first, 0, 1) == pytest.approx(4.0, abs=1e-9)
+    assert worst_period_deviation_pct(short_first, 0, 1) == pytest.approx(4.0, abs=1e-9)
+    shortest_first = [0, CARRIER_PERIOD * 0.94, CARRIER_PERIOD * (0.94 + 1.02)]
+    assert worst_period_deviation_pct(shortest_first, 0, 1) == pytest.approx(6.0, abs=1e-9)
+
+
+def test_mean_between_a_ramp():
+    time = [0.0, 1.0, 2.0]
+    volts = [0.0, 1.0, 2.0]
+    assert mean_between(time, volts, 0.5, 1.5) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        mean_between(time, volts, 1.5, 3.0)
+
+
+# HOLD FIGURES
+def hold_case(pause_error=0.002, enable_delay=20e-9, return_periods=9.0, early_rise=None, offset=1e-3):
+    pause_start = 3.0e-6 + 0.5 * CARRIER_PERIOD
+    pause_end = pause_start + 3e-6
+    stop = pause_end + 1e-6
+    edges, moment = [], 0.5e-6
+    while moment < stop:
+        edges.append(moment)
+        fast = pause_start < moment < pause_end
+        moment += CARRIER_PERIOD / (1 + pause_error) if fast else CARRIER_PERIOD
+    time, clock = square(edges, stop)
+    fall = pause_start + enable_delay
+    rise = pause_end + return_periods * CARRIER_PERIOD
+
+    def enable_at(moment):
+        high = moment < fall or moment >= rise
+        if early_rise is not None and early_rise <= moment < early_rise + 20e-9:
+            high = True
+        return VDD if high else 0.0
+
+    waves = {
+        "time": time,
+        "v(clkout)": clock,
+        "v(enable)": [enable_at(moment) for moment in time],
+        "v(xdut.vctrl)": [0.9 + offset for _ in time],
+        "v(xdut.xfilter.c1)": [0.9 for _ in time],
+    }
+    waves["v(vctrl)"] = waves.pop("v(xdut.vctrl)")
+    waves["v(vc1)"] = waves.pop("v(xdut.xfilter.c1)")
+    return waves, pause_start, pause_end
+
+
+def test_hold_figures_known_answers():
+    waves, start, end = hold_case()
+    figures = hold_figures(waves, start, end, VDD, gain_hz_per_v=30e6)
+    assert figures["pause_error_pct"] == pytest.approx(0.2, abs=0.005)
+    assert figures["lock_error_pct"] == pytest.approx(0.0, abs=0.005)
+    assert figures["enable_delay_ns"] == pytest.approx(20.0, abs=0.5)
+    assert figures["enable_return_periods"] == pytest.approx(9.0, abs=0.05)
+    assert figures["enable_early_rises"] == 0
+    assert figures["start_residual_pct"] == pytest.approx(30e6 * 1e-3 / 27.12e6 * 100, rel=1e-3)
+    assert figures["period_deviation_pct"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_residual_sign_does_not_matter():
+    waves, start, end = hold_case(offset=-1e-3)
+    figures = hold_figures(waves, start, end, VDD, gain_hz_per_v=30e6)
+    assert figures["start_residual_pct"] == pytest.approx(30e6 * 1e-3 / 27.12e6 * 100, rel=1e-3)
+
+
+def test_slow_pause_reads_as_error_too():
+    waves, start, end = hold_case(pause_error=-0.004)
+    assert hold_figures(waves, start, end, VDD, 30e6)["pause_error_pct"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_early_rise_is_counted():
+    waves, start, end = hold_case(early_rise=3.5e-6 + 0.5 * CARRIER_PERIOD)
+    assert hold_figures(waves, start, end, VDD, 30e6)["enable_early_rises"] == 1
+
+
+def test_enable_that_never_returns_fails_its_row():
+    waves, start, end = hold_case(return_periods=100.0)
+    figures = hold_figures(waves, start, end, VDD, 30e6)
+    assert figures["enable_return_periods"] > 12
+
+
+# INPUT FILES
+def test_wrdata_reads_and_rejects(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 0.1\n1e-9 0.2\n2e-9 0.3\n")
+    assert read_wrdata(good)["v(a)"] == [0.1, 0.2, 0.3]
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "missing.txt")
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("time v(a)\n0 0.1\n1e-9\n2e-9 0.3\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(ragged)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a)\n0 0.1\n1e-9 abc\n2e-9 0.3\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(garbled)
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("time v(a)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(backwards)
+
+
+def test_missing_vector_fails():
+    waves, start, end = hold_case()
+    del waves["v(enable)"]
+    with pytest.raises(MeasureError):
+        hold_figures(waves, start, end, VDD, 30e6)
+
+
+def test_carrier_frequency_constant():
+    assert CARRIER_HZ == 13.56e6

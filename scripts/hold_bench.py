@@ -4,11 +4,13 @@
 import sys
 
 import carrier
-from loop_bench import BenchError, Corner, find_locked_vctrl, run_ngspice, whole_circuit
+import model_params
+import model_sim
+from loop_bench import BenchError, Corner, logic_reset_state, run_ngspice, whole_circuit
 from waveform import (CARRIER_PERIOD, MeasureError, column, crossings, hold_figures, read_wrdata)
 
-FIRST_RUN_STOP = 1.2e-6
-EARLIEST_CARRIER = 0.4e-6
+FIRST_RUN_STOP = 0.9e-6
+EARLIEST_CARRIER = 0.3e-6
 PERIODS_BEFORE_PAUSE = 45         # about 2.3 us for the lock detector and 1 us of locked carrier
 AFTER_PAUSE = 1.0e-6
 
@@ -50,14 +52,21 @@ def aligned_start(waves, vdd, delay):
 
 def main():
     corner = Corner()
-    vlock, gain, found = find_locked_vctrl(corner)
+    # The model's block runs include the locked-VCTRL search, so the transistor run takes its result.
+    params = model_params.measure(corner)
+    vlock, gain = params["vctrl_lock"], params["kvco_hz_per_v"]
     print(f"vctrl_lock_v = {vlock:.5f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.3f}")
 
-    first = whole_circuit(corner, vlock, "Vsource source 0 0", FIRST_RUN_STOP, replica_limiter(corner), ["ref_replica"])
+    logic_state = logic_reset_state(corner)
+    first = whole_circuit(corner, vlock, "Vsource source 0 0", FIRST_RUN_STOP, logic_state,
+                          replica_limiter(corner), ["ref_replica"])
     run_ngspice(first, corner.folder, "hold_first", minutes=20)
     waves = read_wrdata(corner.folder / "waves.txt")
     (corner.folder / "waves.txt").rename(corner.folder / "hold_first.txt")
+    early = crossings(column(waves, "time"), column(waves, "xdut.ref"), corner.vdd / 2, rising=True)
+    if early:
+        raise MeasureError(f"REF rises at {early[0] * 1e9:.1f} ns with no carrier")
     delay = limiter_delay(waves, corner.vdd)
     start = aligned_start(waves, corner.vdd, delay)
     print(f"limiter_delay_ns = {delay * 1e9:.3f}")
@@ -65,7 +74,7 @@ def main():
     pause_start, pause_end = carrier.pause_times(start, PERIODS_BEFORE_PAUSE)
     stop = pause_end + AFTER_PAUSE
     points = carrier.pwl_points(corner.carrier_mv * 1e-3, start, stop, pause_start, pause_end)
-    run_ngspice(whole_circuit(corner, vlock, carrier.pwl_source("Vsource", "source", points), stop),
+    run_ngspice(whole_circuit(corner, vlock, carrier.pwl_source("Vsource", "source", points), stop, logic_state),
                 corner.folder, "hold", minutes=50)
     waves = read_wrdata(corner.folder / "waves.txt")
     figures = hold_figures(waves, pause_start, pause_end, corner.vdd, gain)
@@ -74,6 +83,11 @@ def main():
         print(f"lockd_rise_us = {lockd_rises[0] * 1e6:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    model_offset, _, _ = model_sim.model_pause_error_pct(corner.folder, params, vlock, corner.carrier_mv * 1e-3,
+                                                         periods_before=PERIODS_BEFORE_PAUSE, after=AFTER_PAUSE)
+    print(f"model_pause_offset_pct = {model_offset:.6g}")
+    print(f"model_difference_pct = {abs(model_offset - figures['pause_offset_pct']):.6g}")
 
 
 if __name__ == "__main__":

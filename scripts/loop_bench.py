@@ -38,14 +38,37 @@ class Corner:
                 raise BenchError(f"missing {path}")
 
     def preamble(self, title):
+        extra = self.folder / "kit_cells.spice"
+        if not extra.exists():
+            extra.write_text(kit_subckts(BENCH_KIT_CELLS, self.netlist.read_text(), KIT_CELLS.read_text()))
         return "\n".join([
             title,
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
+            f'.include "{extra}"',
             f'.include "{ROOT / "ip" / "wurren_hold.spice"}"',
             f".param vdd={self.vdd}",
             "Vdd vdd 0 {vdd}",
         ])
+
+
+# KIT CELLS
+# The top level's clock buffer and the benches' output loads are kit cells that no listed block
+# uses, so their subcircuits are copied from the PDK into the run folder.
+BENCH_KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"]
+
+
+def kit_subckts(names, present, kit_text):
+    defined = {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", present)}
+    blocks = []
+    for name in names:
+        if name.lower() in defined:
+            continue
+        found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", kit_text)
+        if not found:
+            raise BenchError(f"{name} is not in the kit's SPICE")
+        blocks.append(found.group(0))
+    return "* Kit cells copied from the PDK at run time\n" + "\n".join(blocks) + "\n"
 
 
 # NGSPICE
@@ -69,28 +92,91 @@ def run_ngspice(deck_text, folder, name, minutes):
 
 
 PD_PULSE = (1e-9, 4e-9)
-STEP, MAX_STEP = "0.5n", "1n"
+# The ring's frequency reads 0.28% low at a 1 ns step and 0.02% low at 0.2 ns, against 0.05 ns.
+# Every whole-circuit run and the VCTRL search share the 0.2 ns step, so the error is the same in both.
+STEP, MAX_STEP = "0.5n", "0.2n"
 SAVED = ["clkout", "enable", "lockd", "xdut.vctrl", "xdut.xfilter.c1", "xdut.ref", "xdut.up", "xdut.dn"]
 
 
-def whole_circuit(corner, vlock, rf_source, stop, extra=(), extra_saved=(), title="* Whole circuit"):
+def pd_pulse(volts):
+    return (f"Vpd pd 0 pwl(0 0 {PD_PULSE[0]:.3e} 0 {PD_PULSE[0] + 1e-10:.3e} {volts} "
+            f"{PD_PULSE[1]:.3e} {volts} {PD_PULSE[1] + 1e-10:.3e} 0)")
+
+
+# LOGIC RESET STATE
+# A PD pulse at the start of a whole-circuit run upsets the limiter's Schmitt, whose spurious REF
+# edges then enable the PFD before the carrier arrives. So the run starts with PD low and every
+# node of the logic held, during the operating point, at its value after a power-down reset.
+def logic_reset_deck(corner):
+    return "\n".join([
+        "* Control logic held in power-down",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f"Vdd vdd 0 {corner.vdd}",
+        f"Vpd pd 0 {corner.vdd}",
+        "Vck ck 0 0",
+        "Vref ref 0 0",
+        "Vlockd lockd 0 0",
+        "Xdut.xcontrol vdd 0 ck lockd pd ref clkout dn enable err park relock up wh_control",
+        ".control",
+        "op",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "wrdata logic_reset.txt all",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def logic_reset_state(corner):
+    run_ngspice(logic_reset_deck(corner), corner.folder, "logic_reset", minutes=5)
+    return reset_nodes((corner.folder / "logic_reset.txt").read_text())
+
+
+def reset_nodes(text, prefix="xdut.xcontrol."):
+    """Node voltages of the logic from an operating point written by wrdata, for .ic."""
+    lines = text.split("\n")
+    if len(lines) < 2:
+        raise MeasureError("the logic's operating point wrote nothing")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values) or not names:
+        raise MeasureError("the logic's operating point is garbled")
+    state = {}
+    for name, value in zip(names, values):
+        if name.startswith(prefix) and "body" not in name and "#branch" not in name:
+            try:
+                state[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"unreadable value {value!r} for {name}") from None
+    if len(state) < 10:
+        raise MeasureError(f"only {len(state)} logic nodes in the operating point")
+    return state
+
+
+def ic_lines(state, per_line=8):
+    items = [f"v({name})={volts:.4f}" for name, volts in sorted(state.items())]
+    return [".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
+
+
+def whole_circuit(corner, vlock, rf_source, stop, logic_state, extra=(), extra_saved=(), title="* Whole circuit"):
     """The top level with its bias, carrier through 1 kohm and output loads, C1 and C2 charged to vlock.
 
-    A short PD pulse resets the logic; the analog blocks start from their operating point.
+    The logic starts in its reset state and the ring starts unbalanced, both by initial conditions.
     """
-    volts = corner.vdd
     saved = [*SAVED, *extra_saved]
     lines = [corner.preamble(title)]
     lines += [
         "Ibias vdd ibias 5u",
-        f"Vpd pd 0 pwl(0 0 {PD_PULSE[0]:.3e} 0 {PD_PULSE[0] + 1e-10:.3e} {volts} "
-        f"{PD_PULSE[1]:.3e} {volts} {PD_PULSE[1] + 1e-10:.3e} 0)",
+        "Vpd pd 0 0",
         rf_source,
         "Rsource source rfin 1k",
         "Xdut vdd 0 rfin ibias pd clkout lockd enable wurren_hold",
         *output_loads(["clkout", "lockd", "enable"]),
         *extra,
-        f".ic v(xdut.xfilter.c1)={vlock:.6f} v(xdut.vctrl)={vlock:.6f}",
+        # REF starts low, as the logic's reset state assumes, so the REF flip-flop sees no edge at
+        # time zero: the limiter's Schmitt is set through its feedback node.
+        f".ic v(xdut.xfilter.c1)={vlock:.6f} v(xdut.vctrl)={vlock:.6f} v(xdut.xvco.outn1)=0 v(xdut.xlimiter.fb)=0",
+        *ic_lines(logic_state),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -114,15 +200,15 @@ def output_loads(nodes):
 
 
 # LOCKED VCTRL
-def vco_sweep_deck(corner, voltages, stop_ns=1500):
+def vco_sweep_deck(corner, voltages, stop_ns):
     lines = [corner.preamble("* VCO frequency against VCTRL, with its real load")]
-    lines.append("Ibias vdd ibias 5u")
+    lines.append(pd_pulse(corner.vdd))
     for index, volts in enumerate(voltages):
         lines += [
-            f"Xbias{index} vdd 0 ibias{index} 0 open_cp{index} open_ld{index} ibv{index} open_lim{index} wh_bias",
+            f"Xbias{index} vdd 0 ibias{index} pd open_cp{index} open_ld{index} ibv{index} open_lim{index} wh_bias",
             f"Ibias{index} vdd ibias{index} 5u",
             f"Vc{index} vc{index} 0 {volts:.6f}",
-            f"Xvco{index} vdd 0 vc{index} 0 ibv{index} ck_vco{index} wh_vco",
+            f"Xvco{index} vdd 0 vc{index} pd ibv{index} ck_vco{index} wh_vco",
             f"Cw{index} ck_vco{index} 0 20f",
             f"Xbuf{index} ck_vco{index} 0 0 vdd vdd ck{index} sky130_fd_sc_hd__clkbuf_4",
             f"Cl{index} ck{index} 0 40f",
@@ -135,7 +221,7 @@ def vco_sweep_deck(corner, voltages, stop_ns=1500):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        f"tran 0.02n {stop_ns}n 0 0.02n",
+        f"tran {STEP} {stop_ns}n 0 {MAX_STEP}",
         f"wrdata vco_sweep.txt {saved}",
         ".endc",
         ".end",
@@ -143,19 +229,28 @@ def vco_sweep_deck(corner, voltages, stop_ns=1500):
     return "\n".join(lines) + "\n"
 
 
-def settled_frequency(time, values, vdd, settle=0.5e-6):
+def settled_frequency(time, values, vdd, settle=0.2e-6):
+    """Mean frequency after settle, or None where the VCO gives fewer than six edges."""
     edges = [edge for edge in crossings(time, values, vdd / 2, rising=True) if edge >= settle]
-    if len(edges) < 10:
-        raise MeasureError(f"only {len(edges)} clock edges after {settle * 1e6:.2f} us")
+    if len(edges) < 6:
+        return None
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def sweep(corner, voltages, name):
-    run_ngspice(vco_sweep_deck(corner, voltages), corner.folder, name, minutes=10)
+def sweep(corner, voltages, name, stop_ns):
+    run_ngspice(vco_sweep_deck(corner, voltages, stop_ns), corner.folder, name, minutes=10)
     waves = read_wrdata(corner.folder / "vco_sweep.txt")
     (corner.folder / "vco_sweep.txt").rename(corner.folder / f"{name}.txt")
     time = column(waves, "time")
     return [settled_frequency(time, column(waves, f"ck{index}"), corner.vdd) for index in range(len(voltages))]
+
+
+def bracket_root_of_sweep(voltages, frequencies, target):
+    """As bracket_root, over the points that oscillate (None where a VCO did not)."""
+    pairs = [(volts, frequency) for volts, frequency in zip(voltages, frequencies) if frequency is not None]
+    if len(pairs) < 2:
+        raise MeasureError("fewer than two VCTRL points oscillate")
+    return bracket_root(*zip(*pairs), target)
 
 
 def bracket_root(voltages, frequencies, target):
@@ -171,11 +266,13 @@ def bracket_root(voltages, frequencies, target):
 def find_locked_vctrl(corner, tolerance=0.5e-3):
     """VCTRL that gives 27.12 MHz with the VCO's real load, and the gain there in Hz/V."""
     coarse = [0.3 + 0.1 * step for step in range(int(round((corner.vdd - 0.3) / 0.1)))]
-    frequencies = sweep(corner, coarse, "vco_coarse")
-    estimate, gain = bracket_root(coarse, frequencies, VCO_HZ)
+    frequencies = sweep(corner, coarse, "vco_coarse", stop_ns=700)
+    estimate, gain = bracket_root_of_sweep(coarse, frequencies, VCO_HZ)
     for attempt in range(4):
         fine = [estimate + offset for offset in (-5e-3, 0.0, 5e-3)]
-        frequencies = sweep(corner, fine, f"vco_fine{attempt}")
+        frequencies = sweep(corner, fine, f"vco_fine{attempt}", stop_ns=1000)
+        if None in frequencies:
+            raise MeasureError(f"the VCO stops near {estimate:.3f} V")
         estimate_next, gain = bracket_root(fine, frequencies, VCO_HZ) if (
             min(frequencies) <= VCO_HZ <= max(frequencies)) else (estimate + (VCO_HZ - frequencies[1]) / gain, gain)
         residual = abs(frequencies[1] - VCO_HZ) / gain

@@ -4,7 +4,7 @@
 import sys
 
 import carrier
-from loop_bench import BenchError, Corner, find_locked_vctrl, run_ngspice, whole_circuit
+from loop_bench import BenchError, Corner, find_locked_vctrl, logic_reset_state, run_ngspice, whole_circuit
 from waveform import MeasureError, column, error_pct, mean_between, mean_frequency, crossings, read_wrdata
 
 CARRIER_START = 0.3e-6
@@ -32,10 +32,11 @@ def main():
     corner = Corner()
     vlock, gain, _ = find_locked_vctrl(corner)
     print(f"vctrl_lock_v = {vlock:.5f}")
+    logic_state = logic_reset_state(corner)
     results = []
     for sign, name in ((+1, "above"), (-1, "below")):
         points = carrier.pwl_points(corner.carrier_mv * 1e-3, CARRIER_START, STOP)
-        deck = whole_circuit(corner, vlock + sign * OFFSET, carrier.pwl_source("Vsource", "source", points), STOP,
+        deck = whole_circuit(corner, vlock + sign * OFFSET, carrier.pwl_source("Vsource", "source", points), STOP, logic_state,
                              title="* Tracking bench: whole circuit")
         run_ngspice(deck, corner.folder, f"tracking_{name}", minutes=25)
         waves = read_wrdata(corner.folder / "waves.txt")

@@ -73,8 +73,13 @@ def mean_frequency(edges, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
+def offset_pct(frequency, target=CARRIER_HZ):
+    """Signed frequency error in percent: positive when fast."""
+    return (frequency / target - 1.0) * 100.0
+
+
 def error_pct(frequency, target=CARRIER_HZ):
-    return abs(frequency / target - 1.0) * 100.0
+    return abs(offset_pct(frequency, target))
 
 
 def worst_period_deviation_pct(edges, start, stop, period=CARRIER_PERIOD):
@@ -124,8 +129,9 @@ def hold_figures(waves, pause_start, pause_end, vdd, gain_hz_per_v):
 
     figures = {}
     figures["lock_error_pct"] = error_pct(mean_frequency(clock_edges, pause_start - 1e-6, pause_start))
-    figures["pause_error_pct"] = error_pct(
+    figures["pause_offset_pct"] = offset_pct(
         mean_frequency(clock_edges, pause_end - 10 * CARRIER_PERIOD, pause_end))
+    figures["pause_error_pct"] = abs(figures["pause_offset_pct"])
     figures["period_deviation_pct"] = worst_period_deviation_pct(clock_edges, pause_start - 1e-6, pause_end)
 
     vctrl_mean = mean_between(time, column(waves, "vctrl"), pause_start - 1e-6, pause_start)

@@ -119,7 +119,9 @@ def test_residual_sign_does_not_matter():
 
 def test_slow_pause_reads_as_error_too():
     waves, start, end = hold_case(pause_error=-0.004)
-    assert hold_figures(waves, start, end, VDD, 30e6)["pause_error_pct"] == pytest.approx(0.4, abs=0.01)
+    figures = hold_figures(waves, start, end, VDD, 30e6)
+    assert figures["pause_error_pct"] == pytest.approx(0.4, abs=0.01)
+    assert figures["pause_offset_pct"] == pytest.approx(-0.4, abs=0.01)
 
 
 def test_early_rise_is_counted():

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by reviewers who had no part in it. Each finding below was worked as a concrete case. The plan was then fixed, and no limit of the specification was eased. The last column names what covers the case in this tree now, or says why nothing does yet.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - DR1
+     - A hold run that starts with C1 charged but the VCO at a random phase shows the pull-in relaxing through R C1 (7.5 us), 0.3% to 0.66%, instead of the hold.
+     - high
+     - The hold bench finds the 27.12 MHz VCTRL with the VCO's real load to 0.5 mV, charges C1 and C2 to it, and starts the carrier so that its limited rising edges meet CLKOUT's rising edges (a first short run gives the free-running edges and the limiter's delay).
+     - Row ``start_locked`` in every hold run.
+   * - DR2
+     - ENABLE's normal return fell inside the window counted as early, and the delay was timed from the wrong edge.
+     - high
+     - The first missing edge is the falling zero crossing where the envelope drops. Early rises are counted from ENABLE's fall to four carrier periods after the return.
+     - Rows ``enable_delay`` and ``enable_ringing``; the measurement's own tests.
+   * - DR3
+     - With a valid pair only 1 then 0, a small pause error left ENABLE low for about 16 us.
+     - high
+     - A pair is valid when its samples differ in either order. REF and CK duty budgets are 50 +/- 5%.
+     - Row ``enable_return``; the logic bench. Limiter duty is printed by ``limiter_hysteresis``.
+   * - DR4
+     - With the field gone longer than a pause, LOCKD stayed high and the loop never tracked again.
+     - high
+     - ENABLE low for 128 CK cycles raises RELOCK. REF quiet for 16 CK cycles holds the PFD whatever LOCKD is.
+     - Logic bench: field off for 50 us, then back at 90 degrees. The model's lock time after field-off is not built yet.
+   * - DR5
+     - Hysteresis set by plain inverter gain spread 2.9:1 over corners against a 2.33:1 window.
+     - high
+     - Gain set by capacitor ratios, the Schmitt window by a resistor and capacitor ratio, each stage biased on its own.
+     - Rows ``hysteresis`` and ``hysteresis_mismatch``.
+   * - DR6
+     - Reading the first full toggle gives hysteresis plus twice the offset.
+     - medium
+     - Two ramps, one from each output state. Hysteresis is the sum of the first-transition amplitudes, offset half their difference.
+     - Bench ``limiter_hysteresis``.
+   * - DR7
+     - The whole-circuit run was estimated at 33 to 50 minutes.
+     - high
+     - Aligned start, TSTEP 0.5 ns with TMAX 1 ns, the run timed and CI budgeted from it.
+     - CPU time of the hold run in the README.
+   * - DR8
+     - PD released before the field let the PFD pump VCTRL to 0.25 V, and lock then took 106 us.
+     - medium
+     - No-carrier hold, and a 1 pF lock capacitor precharged just above the Schmitt threshold.
+     - Logic bench (no pumping without carrier). Row ``lock_time`` waits for the model.
+   * - DR9
+     - C2 with wiring and the VCO input gave C1/C2 near 100, and a bench that does not subtract one reads 101.
+     - medium
+     - C2 drawn at 0.6 pF, the figure is pole over zero less one.
+     - Row ``filter_ratio``.
+   * - DR10
+     - At 100 mV the ringing keeps REF toggling for 100 to 200 ns after the pause starts.
+     - medium
+     - Bound at 10 mV; printed at 100 mV as a stretch row.
+     - Stretch row ``enable_delay_100mv`` and row ``enable_ringing`` at 100 mV.
+   * - DR11
+     - The margin with the worst VCO gain, the tracking current and the PFD delay came close to 50 degrees.
+     - low
+     - VCO gain held to 45 MHz/V; the model includes the half-period delay.
+     - Row ``phase_margin`` waits for the model.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - SR1
+     - PD falls with no field. The frozen pump gives ERR = 0, so LOCKD rises after about 5 us with no carrier, and a single RELOCK pulse only delays that.
+     - high
+     - RELOCK is a level. It is high from PD reset, and again after 128 frozen cycles, until ENABLE rises.
+     - Logic bench checks RELOCK high after reset with no carrier, and its fall once ENABLE rises. The model run with the field 20 us after PD is not built yet.
+   * - SR2
+     - With UP and DN unconnected every transistor row still passes, because the hold run starts at the locked VCTRL.
+     - high
+     - The tracking bench starts 20 mV above and below the locked VCTRL at every corner and bounds the frequency error at its end.
+     - Row ``pull_in`` of the project's configuration.
+   * - SR3
+     - A 100 mV carrier's ringing keeps the limiter toggling past 150 ns, and the specification binds the delay at every amplitude.
+     - high
+     - Not fixed yet. An envelope-following threshold in the limiter is the planned cure.
+     - Stretch row ``enable_delay_100mv`` prints the figure. The case is on the pending list.
+   * - SR4
+     - A long absence leaves VCTRL floating on C1, and leakage can walk it to a rail, from where lock takes over 100 us.
+     - medium
+     - The logic raises PARK once no carrier has been seen and ENABLE has been low for 128 CK cycles, and drops it on the next REF edge. The pump parks VCTRL as in power-down.
+     - Logic bench checks PARK after a long absence and its release. The lock-time run after a long absence waits for the model.

@@ -1,0 +1,42 @@
+Design failures
+===============
+
+Each entry is a failure met while building the macro, with its cause and the fix taken. Figures are from schematic runs at the corner named.
+
+Limiter
+-------
+
+- **A start state set by an input step flipped back.** The undershoot of the AC-coupled chain crossed the opposite threshold. The hysteresis bench now sets the state with an initial condition on the Schmitt's feedback node.
+- **Offset from the stage after the comparator.** A plain inverter there tripped near 0.9 V while the replica sat at 0.73 V, which gave -1.1 mV at the input. That stage is now a copy of the replica.
+- **Window off centre at ss_cold.** The replica's trip point was 0.54 V against VDD/2 of 0.81 V, about 1.3 mV of offset. The replica, comparator and following stage use LVT PMOS, so the trip sits within about 80 mV of VDD/2.
+- **REF duty 46.5% at tt.** R2 and Cfb loaded the current-limited stage and slowed its rising edge by 1.4 ns. A separate driver for the feedback network brought the duty to about 49%.
+- **A half-size replica copy did not trip at vm.** Halving current and W/L did not keep the current density, and the offset reached 2.6 mV at ff_hot. The copies now use identical fingers.
+- **Comparator overdrive dominates the hysteresis at ff_hot (open).** The comparator's output must slew about 1 V before the next stage trips, which needs 20 to 40 mV of overdrive at the Schmitt input beyond the ratio-set window. The hysteresis reads 8.6 mV and the duty 43.5% at ff_hot. A comparator that rests near its trip point, or more comparator current, is the next step.
+- **ngspice control pitfalls.** Vectors belong to each analysis's plot, and ``<`` and ``>`` inside ``let`` are read as redirection. Results are carried in ``set`` variables and comparisons use ``lt`` and ``gt``.
+
+VCO
+---
+
+- **Floor frequency spread 1.89:1 over corners.** The first ring used NMOS pairs whose swing was an LVT PMOS Vsg, and MIM load capacitors. PMOS pairs with NMOS diode loads and gate-capacitance loads brought the spread to 1.2:1.
+- **Ring latched.** After the change to PMOS pairs the stages inverted and the twist made the loop's inversion even. The stages are now non-inverting with one twist.
+- **CK duty 44.9% at ff_hot.** The converter output reaches only about 1.3 V and an inverter at mid-rail switched early. The first inverter has a low threshold, giving 48.3%.
+- **Balanced start from the operating point.** With PD low from time zero the ring waited 0.4 to 0.6 us for numerical noise. PD now holds one ring node low, so every release of PD starts unbalanced, and whole-circuit runs set that node by an initial condition.
+- **Start-up measures read early.** ``meas ... td=`` reports a crossing up to 2 ns before td when td falls inside the same edge. The searches start 2 ns ahead of the 50% crossing.
+
+Charge pump, loop filter, bias and lock detector
+------------------------------------------------
+
+- **Pole read low in the filter bench.** The 1e12 ohm DC path added about 11 kohm to Re(Z) at the 10 Hz reference, so the ratio read 114 instead of 143. The path is now 1e15 ohm and the low reference is taken at 1 kHz.
+- **Internal node shorted to a port.** The pump's node ``park`` was the same net as its port ``PARK``, because SPICE names are case-insensitive, and an inverter fought the driver. The node is now ``parking``.
+- **Precharge too weak at ss_cold.** A standard-Vt transmission gate between C_LD and its precharge level barely conducted at 1.62 V and -40 C, and lock was declared after 0.87 us. A long LVT PMOS is used instead.
+- **Power-down leakage from an LVT gate.** A short LVT device in the precharge path leaked up to 0.6 uA at ff_hot. LVT is kept on the long PMOS only.
+- **Replica buffer did not track high at ss_cold.** The buffer that holds the idle pump node at VCTRL stopped following above 0.96 V. LVT PMOS loads keep it within 35 mV from 0.4 V to VDD - 0.4 V.
+- **UP/DN mismatch over 5% in sampling.** With 2/4 and 1/4 um units, 3 of 20 samples exceeded 5% at tt. Four times the unit area gives about 1.6% sigma.
+
+Whole circuit and benches
+-------------------------
+
+- **Frequency error from the time step.** The ring's frequency read 0.28% low with a 1 ns maximum step and 0.02% low with 0.2 ns, against 0.05 ns. The whole-circuit runs and the locked-VCTRL search share a 0.2 ns maximum step, so the error is the same in lock and in the pause.
+- **A PD pulse at the start of the hold run upset the limiter.** The Schmitt's window at its input is about 32 mV, and a 3 ns PD pulse left REF toggling for about 300 ns. Those edges enabled the PFD before the carrier arrived, and DN then pumped 4 uA off the loop filter for 0.7 us. The whole-circuit runs now start with PD low and the logic held in its reset state by initial conditions. Note that the same hazard exists in the product after any release of PD: see the pending list.
+- **Too few VCO edges in the coarse search.** A 0.3 us window holds only eight edges at 27 MHz, so every point read as stopped. The coarse runs now measure over 0.5 us and accept six edges.
+- **Asynchronous resets never fired in the RTL bench.** A variable initialised to 1 at time zero gives no edge, so the flip-flops stayed unknown. PD now rises after time zero.

@@ -1,0 +1,68 @@
+.subckt wh_limiter VDD VSS IN OUT PD IBL
+
+* POWER-DOWN
+xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* BIAS LINE
+xbd IBL IBL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xboff IBL pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* INPUT COUPLING
+xcin IN a1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* STAGE 1, GAIN CIN/CF1 = 5
+* The pfet gate is AC-coupled to the input and DC-biased from the mirror, so the
+* current is fixed at 40 uA while both devices add transconductance.
+xn1 o1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1 o1 g1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcp1 a1 g1 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xrp1 IBL g1 VSS sky130_fd_pr__res_high_po_0p35 l=270
+xcf1 o1 a1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrf1 o1 a1 VSS sky130_fd_pr__res_high_po_0p35 l=270
+
+* STAGE 2, GAIN CC2/CF2 = 5
+xcc2 o1 a2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xn2 o2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp2 o2 g2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcp2 a2 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrp2 IBL g2 VSS sky130_fd_pr__res_high_po_0p35 l=450
+xcf2 o2 a2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xrf2 o2 a2 VSS sky130_fd_pr__res_high_po_0p35 l=900
+
+* SCHMITT REFERENCE
+* Replica of the comparator with its input tied to its output, so vm follows the trip point.
+* The lvt pfet keeps the trip near VDD/2 at ss_cold, where the window would otherwise sit off centre.
+xhr vr IBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrpr vm vm vr VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnr vm vm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcvm vm VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* SCHMITT INPUT
+* Rb3/(Rb3+R2) and Cfb/(Cc3+Cfb+parasitics) are both 1/56, so the window at n is VDD/56
+* from rest and on every edge alike (no decay between ringing cycles in a pause).
+xcc3 o2 n sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xrb3 vm n VSS sky130_fd_pr__res_high_po_0p35 l=22
+xr2 n fb VSS sky130_fd_pr__res_high_po_0p35 l=1260
+xcfb fb n sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+
+* COMPARATOR
+* Copies of the replica fingers at its current density (2x, then 1x), so the pair trips at vm.
+xhc vc IBL VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcp c n vc VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcn c n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcoff c pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhd vd IBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdp d c vd VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn d c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* FEEDBACK AND OUTPUT BUFFERS
+* R2 and Cfb load fb with about 130 fF, so they get their own driver and the replica stage stays light.
+xen e d VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xep e d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn fb e VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp fb e VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon OUT e VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop OUT e VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends wh_limiter

@@ -1,0 +1,393 @@
+"""Block runs at one corner that give the real-number model its parameters."""
+
+import json
+import math
+import re
+
+from loop_bench import CARRIER_HZ, find_locked_vctrl, run_ngspice, settled_frequency, sweep
+from waveform import MeasureError, column, crossings, read_wrdata, value_at
+
+CARRIER_PERIOD = 1.0 / CARRIER_HZ
+LEAKAGE = 1e-9                    # on VCTRL, sinking
+LOCK_CAPACITOR = 1e-12            # C_LD as drawn; the currents below are referred to it
+PARK_RESISTANCE = 250e3           # two 500 kohm halves of the parking divider
+LIMITER_HYSTERESIS = 5e-3
+LIMITER_OFFSET = 0.0
+LIMITER_COUPLING_TAU = 100e-9     # first stage Rf1 Cf1
+LIMITER_REPLICA_START = 50e-9
+MODEL_STEP = 0.1e-9
+
+REQUIRED = {
+    "vdd", "vctrl_lock", "kvco_hz_per_v", "up_locked", "down_locked", "up_tracking", "down_tracking",
+    "leakage", "park_v", "park_resistance", "filter_r", "filter_c1", "filter_c2",
+    "tuning_volts", "tuning_hz", "lock_capacitor", "lock_charge", "lock_discharge",
+    "lock_precharge_v", "lock_threshold_v", "unlock_threshold_v", "lock_clamp_v",
+    "limiter_hysteresis", "limiter_offset", "limiter_coupling_tau", "limiter_delay",
+}
+
+
+def echoed(log_text):
+    """The "name = number" lines of an ngspice log; a failed measure prints a negative flag."""
+    values = {}
+    for line in log_text.splitlines():
+        found = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if found:
+            try:
+                values[found.group(1)] = float(found.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def need(values, names, run):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{run}: no value for {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+# CHARGE PUMP
+def pump_deck(corner, vout):
+    """Pump output current at VCTRL = vout, UP or DN alone, in both LOCKD states, and the park voltage."""
+    lines = [corner.preamble("* Charge pump currents at the locked VCTRL, and the park voltage")]
+    lines += [
+        "Vpd pd 0 0",
+        "Iref vdd ibias 5u",
+        "Xbias vdd 0 ibias pd ibcp ibld ibv ibl wh_bias",
+        "Vld ibld vdd 0",
+        "Vvc ibv vdd 0",
+        "Vlm ibl vdd 0",
+        "Vup up 0 0",
+        "Vdn dn 0 0",
+        "Vlock lockd 0 0",
+        "Vpark park 0 0",
+        "Xpump vdd 0 up dn lockd pd park ibcp out wh_charge_pump",
+        f"Vout out 0 {vout:.6f}",
+        "Vhigh pdon 0 {vdd}",
+        "Iref2 vdd ibias2 5u",
+        "Xbias2 vdd 0 ibias2 pdon ibcp2 ibld2 ibv2 ibl2 wh_bias",
+        "Xparked vdd 0 0 0 0 pdon 0 ibcp2 outpd wh_charge_pump",
+        "Cpark outpd 0 1p",
+        ".control",
+        "set num_threads=1",
+    ]
+    # The current into Vout is what the pump sources.
+    cases = [("up_locked", 1, 0, 1, 1), ("down_locked", 0, 1, 1, -1),
+             ("up_tracking", 1, 0, 0, 1), ("down_tracking", 0, 1, 0, -1)]
+    for name, up, down, locked, sign in cases:
+        lines += [
+            f"alter vup dc={corner.vdd * up}",
+            f"alter vdn dc={corner.vdd * down}",
+            f"alter vlock dc={corner.vdd * locked}",
+            "op",
+            f"let {name} = {sign}*i(vout)",
+            f'echo "{name} = $&{name}"',
+        ]
+    lines += [
+        "let park_v = v(outpd)",
+        'echo "park_v = $&park_v"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pump_figures(values):
+    names = ["up_locked", "down_locked", "up_tracking", "down_tracking", "park_v"]
+    figures = dict(zip(names, need(values, names, "pump")))
+    for name in names[:4]:
+        if not 0.1e-6 < figures[name] < 20e-6:
+            raise MeasureError(f"pump: {name} of {figures[name]:.3g} A is not a pump current")
+    return figures
+
+
+# LOOP FILTER
+def filter_deck(corner, vout):
+    """Admittance of VCTRL with the filter, the idle pump, the VCO input and the top level's wire."""
+    lines = [corner.preamble("* Loop filter values seen on VCTRL")]
+    lines += [
+        "Vpd pd 0 0",
+        "Iref vdd ibias 5u",
+        "Xbias vdd 0 ibias pd ibcp ibld ibv ibl wh_bias",
+        "Vld ibld vdd 0",
+        "Vlm ibl vdd 0",
+        "Xpump vdd 0 0 0 0 pd 0 ibcp vctrl wh_charge_pump",
+        "Xfilter vctrl 0 wh_loop_filter",
+        "Xvco vdd 0 vctrl pd ibv ck wh_vco",
+        "Cck ck 0 20f",
+        "Cwire vctrl 0 0.1p",
+        "Itest 0 vctrl dc 0 ac 1",
+        f"Vset set 0 {vout:.6f}",
+        "Rset set vctrl 1e15",
+        ".control",
+        "set num_threads=1",
+        "ac dec 50 100 1g",
+        "let admittance = 1/v(vctrl)",
+        "let conductance = real(admittance)",
+        "let capacitance = imag(admittance)/(2*pi*frequency)",
+        # The C1 branch is a short at 100 MHz, and R C1 is exact from the zero of Re(Y).
+        "meas ac g_high find conductance at=100e6",
+        "meas ac c2_total find capacitance at=100e6",
+        "let g_half = 0.5*g_high",
+        "meas ac zero_hz when conductance=g_half cross=1",
+        "let filter_r = 1/g_high",
+        "let filter_c1 = 1/(2*pi*zero_hz*filter_r)",
+        'echo "filter_r = $&filter_r"',
+        'echo "filter_c1 = $&filter_c1"',
+        'echo "filter_c2 = $&c2_total"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def filter_figures(values):
+    r, c1, c2 = need(values, ["filter_r", "filter_c1", "filter_c2"], "filter")
+    if not (1e3 < r < 1e6 and 10e-12 < c1 < 1e-9 and 0.05e-12 < c2 < 10e-12):
+        raise MeasureError(f"filter: R {r:.3g}, C1 {c1:.3g}, C2 {c2:.3g} are out of range")
+    return {"filter_r": r, "filter_c1": c1, "filter_c2": c2}
+
+
+# LOCK DETECTOR
+RELOCK_END = 1e-6
+ERR_START = 9e-6
+ERR_END = 11e-6
+
+
+def lock_deck(corner):
+    """RELOCK precharges C_LD, ERR stays low until LOCKD rises, then ERR is held high."""
+    lines = [corner.preamble("* Lock detector currents and thresholds")]
+    lines += [
+        "Vpd pd 0 0",
+        "Iref vdd ibias 5u",
+        "Xbias vdd 0 ibias pd ibcp ibld ibv ibl wh_bias",
+        "Vcp ibcp vdd 0",
+        "Vvc ibv vdd 0",
+        "Vlm ibl vdd 0",
+        f"Vrl_src relock_src 0 pwl(0 {{vdd}} {RELOCK_END:.4e} {{vdd}} {RELOCK_END + 1e-10:.4e} 0)",
+        f"Verr_src err_src 0 pwl(0 0 {ERR_START:.4e} 0 {ERR_START + 1e-10:.4e} {{vdd}})",
+        "Xbrl relock_src 0 0 vdd vdd relock sky130_fd_sc_hd__buf_2",
+        "Xber err_src 0 0 vdd vdd err sky130_fd_sc_hd__buf_2",
+        "Xdut vdd 0 err relock pd ibld lockd wh_lock_detector",
+        "Xload lockd 0 0 vdd vdd lockd_buf sky130_fd_sc_hd__buf_2",
+        "Clockd lockd 0 25f",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"tran 2n {ERR_END * 1e9:.0f}n 0 5n",
+        "wrdata lock_detector.txt v(lockd) v(xdut.cld)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def lock_figures(waves, vdd, capacitor=LOCK_CAPACITOR):
+    """C_LD currents referred to capacitor, from the discharge after RELOCK and the charge under ERR."""
+    time = column(waves, "time")
+    lockd = column(waves, "lockd")
+    cld = column(waves, "xdut.cld")
+    rises = [edge for edge in crossings(time, lockd, vdd / 2, rising=True) if RELOCK_END < edge < ERR_START]
+    falls = [edge for edge in crossings(time, lockd, vdd / 2, rising=False) if edge > ERR_START]
+    if not rises:
+        raise MeasureError("lock detector: LOCKD does not rise after RELOCK with ERR low")
+    if not falls:
+        raise MeasureError("lock detector: LOCKD does not fall with ERR high")
+    precharge = value_at(time, cld, RELOCK_END)
+    lock_v = value_at(time, cld, rises[0])
+    start_v = value_at(time, cld, ERR_START)
+    unlock_v = value_at(time, cld, falls[0])
+    clamp_v = max(value_at(time, cld, ERR_END), unlock_v)
+    if not start_v < lock_v < precharge or not unlock_v > start_v:
+        raise MeasureError("lock detector: C_LD does not move as the thresholds need")
+    discharge = capacitor * (precharge - lock_v) / (rises[0] - RELOCK_END)
+    charge = capacitor * (unlock_v - start_v) / (falls[0] - ERR_START) + discharge
+    return {
+        "lock_capacitor": capacitor,
+        "lock_charge": charge,
+        "lock_discharge": discharge,
+        "lock_precharge_v": precharge,
+        "lock_threshold_v": lock_v,
+        "unlock_threshold_v": unlock_v,
+        "lock_clamp_v": clamp_v,
+        "lock_delay": rises[0] - RELOCK_END,
+    }
+
+
+# LIMITER
+def limiter_deck(corner, amplitude, stop=0.9e-6):
+    lines = [corner.preamble("* Limiter delay on a steady carrier")]
+    lines += [
+        "Vpd pd 0 0",
+        "Iref vdd ibias 5u",
+        "Xbias vdd 0 ibias pd ibcp ibld ibv ibl wh_bias",
+        "Vcp ibcp vdd 0",
+        "Vld ibld vdd 0",
+        "Vvc ibv vdd 0",
+        f"Vcarrier source 0 sin(0 {amplitude:.6e} {CARRIER_HZ:.6e} {LIMITER_REPLICA_START * 1e9:.1f}n)",
+        "Rsource source rfin 1k",
+        "Xlimiter vdd 0 rfin ref pd ibl wh_limiter",
+        "Cwire ref 0 20f",
+        "Xload ref 0 0 vdd vdd load sky130_fd_sc_hd__buf_2",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"tran 0.5n {stop * 1e9:.0f}n 0 0.2n",
+        "wrdata limiter.txt v(ref)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def rising_edge_lag(edges, start=LIMITER_REPLICA_START, settle=0.5e-6):
+    """Mean lag of rising edges behind the carrier's rising zero crossings."""
+    lags = [(edge - start) % CARRIER_PERIOD for edge in edges if edge > settle]
+    if len(lags) < 4:
+        raise MeasureError("limiter: fewer than four rising edges on a steady carrier")
+    return sum(lags) / len(lags)
+
+
+def comparator_lag(amplitude, hysteresis=LIMITER_HYSTERESIS, offset=LIMITER_OFFSET, tau=LIMITER_COUPLING_TAU):
+    """Lag of the model's own comparator, before its delay: the coupling's lead against the trip level."""
+    omega = 2 * math.pi * CARRIER_HZ
+    gain = omega * tau / math.hypot(1.0, omega * tau)
+    lead = math.atan2(1.0, omega * tau)
+    level = (hysteresis / 2 + offset) / (gain * amplitude)
+    if not 0 <= level < 1:
+        raise MeasureError(f"a {amplitude * 1e3:.1f} mV carrier does not trip the model's comparator")
+    return (math.asin(level) - lead) / omega
+
+
+# VCO
+def coarse_voltages(vdd):
+    """The grid of find_locked_vctrl's coarse sweep, whose waves it leaves in vco_coarse.txt."""
+    return [0.3 + 0.1 * step for step in range(int(round((vdd - 0.3) / 0.1)))]
+
+
+def sweep_file_frequencies(path, count, vdd):
+    waves = read_wrdata(path)
+    time = column(waves, "time")
+    names = [name for name in waves if name != "time" and name.lower() != "v(time)"]
+    if len(names) != count:
+        raise MeasureError(f"{path} holds {len(names)} VCOs, {count} expected")
+    return [settled_frequency(time, column(waves, f"ck{index}"), vdd) for index in range(count)]
+
+
+def tuning_table(corner, vlock, gain, found):
+    """Frequency against VCTRL every 50 mV from 0.3 V, with the locked point and its slope put in.
+
+    The 100 mV grid of the VCTRL search is reused, and a second sweep fills the points between.
+    """
+    coarse = coarse_voltages(corner.vdd)
+    between = [volts + 0.05 for volts in coarse]
+    frequencies = sweep_file_frequencies(corner.folder / "vco_coarse.txt", len(coarse), corner.vdd)
+    frequencies += sweep(corner, between, "model_vco_table", stop_ns=700)
+    points = [(volts, hz) for volts, hz in zip(coarse + between, frequencies)
+              if hz is not None and abs(volts - vlock) > 0.02]
+    points += [(vlock - 5e-3, found - 5e-3 * gain), (vlock, found), (vlock + 5e-3, found + 5e-3 * gain)]
+    points.sort()
+    if len(points) < 5:
+        raise MeasureError("VCO: too few points of the tuning curve oscillate")
+    return [volts for volts, _ in points], [hz for _, hz in points]
+
+
+# ALL
+def measure(corner):
+    """Every model parameter at the corner; raises BenchError or MeasureError when a run fails."""
+    vlock, gain, found = find_locked_vctrl(corner)
+    params = {"vdd": corner.vdd, "vctrl_lock": vlock, "kvco_hz_per_v": gain}
+
+    log = run_ngspice(pump_deck(corner, vlock), corner.folder, "model_pump", minutes=5)
+    params.update(pump_figures(echoed(log.read_text())))
+
+    log = run_ngspice(filter_deck(corner, vlock), corner.folder, "model_filter", minutes=5)
+    params.update(filter_figures(echoed(log.read_text())))
+
+    run_ngspice(lock_deck(corner), corner.folder, "model_lock_detector", minutes=5)
+    params.update(lock_figures(read_wrdata(corner.folder / "lock_detector.txt"), corner.vdd))
+
+    amplitude = corner.carrier_mv * 1e-3
+    run_ngspice(limiter_deck(corner, amplitude), corner.folder, "model_limiter", minutes=5)
+    waves = read_wrdata(corner.folder / "limiter.txt")
+    edges = crossings(column(waves, "time"), column(waves, "ref"), corner.vdd / 2, rising=True)
+    total_lag = rising_edge_lag(edges)
+    params["limiter_lag"] = total_lag
+    params["limiter_delay"] = max(MODEL_STEP, total_lag - comparator_lag(amplitude))
+
+    params["tuning_volts"], params["tuning_hz"] = tuning_table(corner, vlock, gain, found)
+    params.update({
+        "leakage": LEAKAGE,
+        "park_resistance": PARK_RESISTANCE,
+        "limiter_hysteresis": LIMITER_HYSTERESIS,
+        "limiter_offset": LIMITER_OFFSET,
+        "limiter_coupling_tau": LIMITER_COUPLING_TAU,
+    })
+    return params
+
+
+# FILES
+def check(params):
+    if not isinstance(params, dict):
+        raise MeasureError("model parameters are not a table")
+    missing = sorted(REQUIRED - set(params))
+    if missing:
+        raise MeasureError(f"model parameters lack {', '.join(missing)}")
+    for name in REQUIRED - {"tuning_volts", "tuning_hz"}:
+        value = params[name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"model parameter {name} is not a number")
+    volts, hz = params["tuning_volts"], params["tuning_hz"]
+    if len(volts) != len(hz) or len(volts) < 2:
+        raise MeasureError("the tuning table needs at least two points of voltage and frequency")
+    if any(later <= earlier for earlier, later in zip(volts, volts[1:])):
+        raise MeasureError("the tuning table's voltages do not increase")
+    if any(not math.isfinite(value) or value <= 0 for value in hz):
+        raise MeasureError("the tuning table holds a frequency that is not positive")
+    return params
+
+
+def write_json(params, path):
+    path.write_text(json.dumps(check(params), indent=1, sort_keys=True) + "\n")
+
+
+def read_json(path):
+    try:
+        params = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read model parameters from {path}: {error}") from None
+    return check(params)
+
+
+SV_NAMES = [
+    ("VDD", "vdd", 1.0), ("UP_LOCKED", "up_locked", 1.0), ("DOWN_LOCKED", "down_locked", 1.0),
+    ("UP_TRACKING", "up_tracking", 1.0), ("DOWN_TRACKING", "down_tracking", 1.0), ("LEAKAGE", "leakage", 1.0),
+    ("PARK_V", "park_v", 1.0), ("PARK_R", "park_resistance", 1.0), ("FILTER_R", "filter_r", 1.0),
+    ("FILTER_C1", "filter_c1", 1.0), ("FILTER_C2", "filter_c2", 1.0), ("LOCK_C", "lock_capacitor", 1.0),
+    ("LOCK_CHARGE", "lock_charge", 1.0), ("LOCK_DISCHARGE", "lock_discharge", 1.0),
+    ("LOCK_PRECHARGE_V", "lock_precharge_v", 1.0), ("LOCK_THRESHOLD_V", "lock_threshold_v", 1.0),
+    ("UNLOCK_THRESHOLD_V", "unlock_threshold_v", 1.0), ("LOCK_CLAMP_V", "lock_clamp_v", 1.0),
+    ("LIMITER_HYSTERESIS", "limiter_hysteresis", 1.0), ("LIMITER_OFFSET", "limiter_offset", 1.0),
+    ("LIMITER_TAU_NS", "limiter_coupling_tau", 1e9), ("LIMITER_DELAY_NS", "limiter_delay", 1e9),
+]
+
+
+def sv_include(params):
+    """The model's parameter file: SI units, times in ns."""
+    check(params)
+    lines = ["// PARAMETERS FROM BLOCK RUNS"]
+    for sv_name, key, scale in SV_NAMES:
+        lines.append(f"localparam real {sv_name} = {params[key] * scale:.9e};")
+    volts, hz = params["tuning_volts"], params["tuning_hz"]
+    lines += ["", "// VCO TUNING TABLE", f"localparam int TUNING_POINTS = {len(volts)};", "",
+              "function automatic real tuning_volts(input int index);", "  case (index)"]
+    lines += [f"    {index}: tuning_volts = {value:.9e};" for index, value in enumerate(volts)]
+    lines += ["    default: tuning_volts = 0.0;", "  endcase", "endfunction", "",
+              "function automatic real tuning_hz(input int index);", "  case (index)"]
+    lines += [f"    {index}: tuning_hz = {value:.9e};" for index, value in enumerate(hz)]
+    lines += ["    default: tuning_hz = 0.0;", "  endcase", "endfunction", ""]
+    return "\n".join(lines)

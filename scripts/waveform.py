@@ -134,8 +134,8 @@ def hold_figures(waves, pause_start, pause_end, vdd, gain_hz_per_v):
     figures["pause_error_pct"] = abs(figures["pause_offset_pct"])
     figures["period_deviation_pct"] = worst_period_deviation_pct(clock_edges, pause_start - 1e-6, pause_end)
 
-    vctrl_mean = mean_between(time, column(waves, "vctrl"), pause_start - 1e-6, pause_start)
-    c1_mean = mean_between(time, column(waves, "vc1"), pause_start - 1e-6, pause_start)
+    vctrl_mean = mean_between(time, column(waves, "xdut.vctrl"), pause_start - 1e-6, pause_start)
+    c1_mean = mean_between(time, column(waves, "xdut.xfilter.c1"), pause_start - 1e-6, pause_start)
     figures["start_residual_pct"] = abs(gain_hz_per_v * (vctrl_mean - c1_mean)) / (2 * CARRIER_HZ) * 100.0
 
     if value_at(time, enable, pause_start) < half:

@@ -94,8 +94,6 @@ def hold_case(pause_error=0.002, enable_delay=20e-9, return_periods=9.0, early_r
         "v(xdut.vctrl)": [0.9 + offset for _ in time],
         "v(xdut.xfilter.c1)": [0.9 for _ in time],
     }
-    waves["v(vctrl)"] = waves.pop("v(xdut.vctrl)")
-    waves["v(vc1)"] = waves.pop("v(xdut.xfilter.c1)")
     return waves, pause_start, pause_end
 
 

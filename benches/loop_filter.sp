@@ -14,6 +14,7 @@ Xfilter vctrl 0 wh_loop_filter
 Xvco vdd 0 vctrl pd ibv ck wh_vco
 Xck ck 0 0 vdd vdd ck_buf sky130_fd_sc_hd__buf_2
 Cck ck 0 20f
+* Three times the top level's wiring estimate, so the ratio keeps a margin for the drawn net.
 Cwire vctrl 0 0.3p
 
 * TEST CURRENT

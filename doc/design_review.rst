@@ -96,8 +96,8 @@ Second review of the plan
    * - SR3
      - A 100 mV carrier's ringing keeps the limiter toggling past 150 ns, and the specification binds the delay at every amplitude.
      - high
-     - Not fixed yet. An envelope-following threshold in the limiter is the planned cure.
-     - Stretch row ``enable_delay_100mv`` prints the figure. The case is on the pending list.
+     - No envelope-following threshold is built. With the ratio-set Schmitt window, ENABLE fell 62 ns after the first missing edge at 100 mV at tt and 61 ns at ff_hot, so the case did not show there. ss_cold and carriers up to 1 V are not shown.
+     - Stretch row ``enable_delay_100mv`` prints the figure at every corner, and row ``enable_ringing`` runs at 100 mV. The open part is on the pending list.
    * - SR4
      - A long absence leaves VCTRL floating on C1, and leakage can walk it to a rail, from where lock takes over 100 us.
      - medium

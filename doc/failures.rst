@@ -33,10 +33,24 @@ Charge pump, loop filter, bias and lock detector
 - **Replica buffer did not track high at ss_cold.** The buffer that holds the idle pump node at VCTRL stopped following above 0.96 V. LVT PMOS loads keep it within 35 mV from 0.4 V to VDD - 0.4 V.
 - **UP/DN mismatch over 5% in sampling.** With 2/4 and 1/4 um units, 3 of 20 samples exceeded 5% at tt. Four times the unit area gives about 1.6% sigma.
 
+Logic flow
+----------
+
+- **Delay gates in the PFD reset loop.** The timer timed a falling Q of UP and DN launched by their clocks, which cannot happen with D tied high, and the flow added three delay cells to the clear path. That lengthened the reset pulse by about 1 ns at the fast corner. The SDC now cuts that arc, with its reason beside it.
+- **Data nets buffered as clocks.** With REF defined on its port, the clock tree spread through the sampler's logic, and the flow placed 31 clock buffers on a 29-flop block. REF is now defined on the clock pins of its two flip-flops, and the port carries an input delay against it.
+
+Model
+-----
+
+- **Icarus 13 rejects array parameters.** The tuning table is generated as two functions indexed by point.
+- **A pump deck read v(vdd) before any analysis.** ngspice stopped with an invalid right-hand side. The deck now writes the corner's VDD into its alter lines.
+- **One 27-VCO tuning sweep ran past 3 minutes.** The table reuses the coarse grid of the locked-VCTRL search and adds one sweep 50 mV off it.
+
 Whole circuit and benches
 -------------------------
 
 - **Frequency error from the time step.** The ring's frequency read 0.28% low with a 1 ns maximum step and 0.02% low with 0.2 ns, against 0.05 ns. The whole-circuit runs and the locked-VCTRL search share a 0.2 ns maximum step, so the error is the same in lock and in the pause.
-- **A PD pulse at the start of the hold run upset the limiter.** The Schmitt's window at its input is about 32 mV, and a 3 ns PD pulse left REF toggling for about 300 ns. Those edges enabled the PFD before the carrier arrived, and DN then pumped 4 uA off the loop filter for 0.7 us. The whole-circuit runs now start with PD low and the logic held in its reset state by initial conditions. Note that the same hazard exists in the product after any release of PD: see the pending list.
+- **A PD pulse at the start of the hold run upset the limiter.** The Schmitt's window at its input is about 32 mV, and a 3 ns PD pulse left REF toggling for about 300 ns. Those edges enabled the PFD before the carrier arrived, and DN then pumped 4 uA off the loop filter for 0.7 us. The whole-circuit runs now start with PD low, the logic held in its reset state and REF held low by initial conditions. A first attempt left REF high, and the REF flip-flop then saw a rising clock at time zero with the same result. The same hazard exists in the product after a release of PD, where the limiter settles for about 1.7 us. It is on the pending list.
+- **Whole circuit and VCTRL search disagree at ss_cold (open).** The search runs the VCO alone after a PD pulse and found 1.1071 V for 27.12 MHz. The whole circuit at that VCTRL ran 0.80% fast in the hold bench's first run, so the loop pulled C1 from the start, LOCKD did not rise before the pause, and every hold row missed at ss_cold. The VCO alone started from its operating point reads 0.47% fast at the same VCTRL. The same whole-circuit deck cut from 0.9 us to 0.5 us read 0.44%, so the ss_cold ring's frequency also depends on the run by about 0.35%. At tt and ff_hot the two agree within 0.01%. The cause is not found yet, and the search is left as it was run so that CI repeats these figures. It is on the pending list.
 - **Too few VCO edges in the coarse search.** A 0.3 us window holds only eight edges at 27 MHz, so every point read as stopped. The coarse runs now measure over 0.5 us and accept six edges.
 - **Asynchronous resets never fired in the RTL bench.** A variable initialised to 1 at time zero gives no edge, so the flip-flops stayed unknown. PD now rises after time zero.

@@ -21,7 +21,7 @@ build/logic/wh_control.spice: build/logic/wh_control.v scripts/verilog_to_spice.
 	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT_SPICE) $@
 
 hold: logic
-	signoff sim $(CONFIG) hold --corner tt
+	signoff sim $(CONFIG) hold --corner tt --at carrier_mv=10
 
 test: logic
 	$(PYTHON) -m pytest -q tests

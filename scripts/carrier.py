@@ -1,5 +1,3 @@
-"""The antenna carrier of the benches: a 13.56 MHz sine with a 100% ASK pause and ringing at its edges."""
-
 import math
 
 CARRIER_HZ = 13.56e6

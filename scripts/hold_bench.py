@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Hold bench: the whole circuit locked to the carrier, through one pause and back."""
-
 import sys
 
 import carrier

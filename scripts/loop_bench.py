@@ -1,5 +1,3 @@
-"""Shared parts of the whole-circuit benches: corner settings, ngspice runs, the locked VCTRL search."""
-
 import math
 import os
 import re

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block runs set the real-number model, which gives the lock time; the loop equations give the phase margin."""
-
 import sys
 
 from loop_bench import BenchError, Corner

@@ -1,5 +1,3 @@
-"""Block runs at one corner that give the real-number model its parameters."""
-
 import json
 import math
 import re

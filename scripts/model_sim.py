@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Runs of the real-number model in Icarus, and the figures read from its event log."""
-
 import argparse
 import math
 import subprocess

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Tracking bench: the whole circuit pulls in from 20 mV either side of the locked VCTRL, LOCKD low."""
-
 import sys
 
 import carrier

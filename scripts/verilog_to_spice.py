@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
-"""Turn a Yosys gate netlist of sky130_fd_sc_hd cells into a SPICE subcircuit.
-
-Each cell's pin order is taken from the kit's own .subckt line. VGND and VNB go to the
-ground port, VPWR and VPB to the supply port, and constants go to the rails.
-"""
-
 import argparse
 import re
 import sys
 from pathlib import Path
 
+# Pin order comes from the kit's own .subckt lines. Wells and rails go to the ground and supply ports,
+# and constants to the rails.
 SUPPLY_PINS = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
 CONSTANTS = {"1'h1": "supply", "1'b1": "supply", "1'h0": "ground", "1'b0": "ground"}
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)(?:\s*\[\d+\])?"
@@ -137,7 +133,7 @@ def convert(verilog_text, kit_pins, supply="VDD", ground="VSS"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Yosys gate netlist of sky130_fd_sc_hd cells to a SPICE subcircuit")
     parser.add_argument("verilog", type=Path)
     parser.add_argument("kit_spice", type=Path)
     parser.add_argument("output", type=Path)

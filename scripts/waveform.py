@@ -1,5 +1,3 @@
-"""Edge and frequency measurements on ngspice waveforms, used by the hold and tracking benches."""
-
 import math
 
 CARRIER_HZ = 13.56e6

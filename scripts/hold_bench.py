@@ -19,7 +19,7 @@ def replica_limiter(corner):
     return [
         "Ibias_replica vdd ibias_replica 5u",
         "Xbias_replica vdd 0 ibias_replica 0 open_cp_r open_ld_r open_v_r ibl_replica wh_bias",
-        f"Vcarrier_replica source_replica 0 sin(0 {amplitude:.6e} {carrier.CARRIER_HZ:.6e} 50n)",
+        f"Vcarrier_replica source_replica 0 sin(0 {amplitude:.6e} {carrier.CARRIER_HZ:.6e} {model_params.LIMITER_REPLICA_START * 1e9:.1f}n)",
         "Rsource_replica source_replica rfin_replica 1k",
         "Xlimiter_replica vdd 0 rfin_replica ref_replica 0 ibl_replica wh_limiter",
         "Cwire_replica ref_replica 0 20f",
@@ -27,13 +27,9 @@ def replica_limiter(corner):
     ]
 
 
-def limiter_delay(waves, vdd, start=50e-9, settle=0.5e-6):
-    time = column(waves, "time")
-    edges = [edge for edge in crossings(time, column(waves, "ref_replica"), vdd / 2, rising=True) if edge > settle]
-    if len(edges) < 4:
-        raise MeasureError("the replica limiter does not toggle with the carrier")
-    delays = [(edge - start) % CARRIER_PERIOD for edge in edges]
-    return sum(delays) / len(delays)
+def limiter_delay(waves, vdd):
+    edges = crossings(column(waves, "time"), column(waves, "ref_replica"), vdd / 2, rising=True)
+    return model_params.rising_edge_lag(edges, start=model_params.LIMITER_REPLICA_START)
 
 
 def aligned_start(waves, vdd, delay):

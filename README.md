@@ -106,4 +106,4 @@ Block characterisation decks used while designing are kept beside them: `benches
 
 - The hold bench at tt took 27.0 minutes of one core when run alone (the locked-VCTRL search, the short first run and the 7.7 us main run), before the model's block runs and the model's own hold run were added to it. In a run of all seven hold points on eight cores the whole bench took 39.7 minutes at tt, of which the main transient took 33 minutes and the model's block runs 3.6. The main transient takes 61,455 time points of 1,482 transistors at a 0.2 ns maximum step. The logic holds 1,256 of those transistors, with 29 flip-flops clocked at 27 MHz, and dominates the time (the logic alone takes 3 minutes for 2 us).
 - The tracking bench took 26 minutes at tt for its two 3 us runs.
-- CI_TIME
+- The clean-clone CI run (`.ci/run` with an empty HOME, eight cores) took 85 minutes and ended SIGNOFF OPEN, with every miss on the pending list and all three planted faults caught. The specification rows took 72 minutes of it and the faults 13. That is above the 30-minute aim, because seven hold points and six tracking runs of the whole circuit are each 13 to 40 minutes long.

@@ -28,12 +28,12 @@ def worst(results, name):
 
 def main():
     corner = Corner()
-    vlock, gain, _ = find_locked_vctrl(corner)
+    vlock, _, _ = find_locked_vctrl(corner)
     print(f"vctrl_lock_v = {vlock:.5f}")
     logic_state = logic_reset_state(corner)
+    points = carrier.pwl_points(corner.carrier_mv * 1e-3, CARRIER_START, STOP)
     results = []
     for sign, name in ((+1, "above"), (-1, "below")):
-        points = carrier.pwl_points(corner.carrier_mv * 1e-3, CARRIER_START, STOP)
         deck = whole_circuit(corner, vlock + sign * OFFSET, carrier.pwl_source("Vsource", "source", points), STOP, logic_state,
                              title="* Tracking bench: whole circuit")
         run_ngspice(deck, corner.folder, f"tracking_{name}", minutes=25)

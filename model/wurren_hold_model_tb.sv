@@ -58,12 +58,14 @@ module wurren_hold_model_tb;
 
   // CARRIER
   // The field starts at field_on, may leave at field_off and come back at field_back.
-  // A pause starts at a falling zero crossing, and each pause edge rings at 13.97 MHz.
-  function automatic real ringing(input real now, input real onset);
+  // A pause starts at a falling zero crossing. At each pause edge the tank rings at 13.97 MHz,
+  // starting in phase with the carrier.
+  function automatic real ringing(input real now, input real onset, input real start);
     real age;
     if (now < onset) return 0.0;
     age = now - onset;
-    return RINGING_SHARE * amplitude * $sin(2 * PI * RINGING_HZ * age * 1e-9) * $exp(-age / RINGING_TAU_NS);
+    return RINGING_SHARE * amplitude * $exp(-age / RINGING_TAU_NS)
+         * $sin(2 * PI * (RINGING_HZ * age + CARRIER_HZ * (onset - start)) * 1e-9);
   endfunction
 
   function automatic real carrier(input real now);
@@ -72,7 +74,7 @@ module wurren_hold_model_tb;
     start = now >= field_back ? field_back : field_on;
     carrier = (now >= pause_start && now < pause_end) ? 0.0
             : amplitude * $sin(2 * PI * CARRIER_HZ * (now - start) * 1e-9);
-    carrier = carrier + ringing(now, pause_start) + ringing(now, pause_end);
+    carrier = carrier + ringing(now, pause_start, start) + ringing(now, pause_end, start);
   endfunction
 
   always #(STEP_NS) rfin = carrier($realtime);

@@ -7,16 +7,25 @@ RINGING_TAU = 100e-9
 PAUSE = 3e-6
 
 
-def carrier_volts(moment, amplitude, start, pause_start=None, pause_end=None):
-    """Carrier at one moment. The pause starts at a falling zero crossing; ringing follows each pause edge."""
+def carrier_phase(moment, start):
+    return 2 * math.pi * CARRIER_HZ * (moment - start)
+
+
+def ringing_volts(age, amplitude, phase, tau=RINGING_TAU):
+    """The card's tank ringing on at its own frequency, starting at the carrier's phase."""
+    return RINGING_SHARE * amplitude * math.sin(2 * math.pi * RINGING_HZ * age + phase) * math.exp(-age / tau)
+
+
+def carrier_volts(moment, amplitude, start, pause_start=None, pause_end=None, tau=RINGING_TAU):
+    """Carrier at one moment. The pause starts at a falling zero crossing, where the tank rings on in
+    phase with the carrier, and the carrier returns at its old phase with a ringing overshoot."""
     if moment < start:
         return 0.0
     paused = pause_start is not None and pause_start <= moment < pause_end
-    volts = 0.0 if paused else amplitude * math.sin(2 * math.pi * CARRIER_HZ * (moment - start))
+    volts = 0.0 if paused else amplitude * math.sin(carrier_phase(moment, start))
     for edge in (pause_start, pause_end):
         if edge is not None and moment >= edge:
-            age = moment - edge
-            volts += RINGING_SHARE * amplitude * math.sin(2 * math.pi * RINGING_HZ * age) * math.exp(-age / RINGING_TAU)
+            volts += ringing_volts(moment - edge, amplitude, carrier_phase(edge, start), tau)
     return volts
 
 
@@ -26,24 +35,32 @@ def pause_times(start, periods_before):
     return pause_start, pause_start + PAUSE
 
 
-def pwl_points(amplitude, start, stop, pause_start=None, pause_end=None, per_period=64):
-    step = 1.0 / CARRIER_HZ / per_period
-    moments = [0.0] + [start + index * step for index in range(int((stop - start) / step) + 1)]
-    if pause_end is not None:
-        # The carrier steps back at the pause end, so put both sides of the step in.
-        moments += [pause_end - 1e-12, pause_end, pause_start]
-    moments = sorted(set(moment for moment in moments if 0.0 <= moment <= stop))
-    points = []
-    for moment in moments:
-        if pause_end is not None and abs(moment - (pause_end - 1e-12)) < 1e-15:
-            points.append((moment, carrier_volts(pause_end - 2e-12, amplitude, start, pause_start, pause_end)))
-        else:
-            points.append((moment, carrier_volts(moment, amplitude, start, pause_start, pause_end)))
-    return points
+# SOURCES
+# The carrier is a chain of delayed SIN sources rather than a PWL, because every PWL vertex is a
+# breakpoint of the transient. ngspice holds a delayed SIN at VA sin(phase) before its delay, so a
+# source that starts at a phase other than zero gets a PWL step that cancels it until then.
+def sin_source(amplitude, frequency, delay, damping=0.0, phase=0.0):
+    degrees = math.degrees(phase) % 360.0
+    return f"sin(0 {amplitude:.9e} {frequency:.9e} {delay:.9e} {damping:.9e} {degrees:.9f})"
 
 
-def pwl_source(name, node, points):
-    lines = [f"{name} {node} 0 pwl("]
-    lines += [f"+ {moment:.6e} {volts:.6e}" for moment, volts in points]
-    lines.append("+ )")
-    return "\n".join(lines)
+def carrier_sources(name, node, amplitude, start, pause_start=None, pause_end=None, tau=RINGING_TAU):
+    """Series voltage sources from node to ground whose sum is carrier_volts."""
+    parts = [sin_source(amplitude, CARRIER_HZ, start)]
+    if pause_start is not None:
+        start_phase = carrier_phase(pause_start, start)
+        end_phase = carrier_phase(pause_end, start)
+        parts += [
+            sin_source(-amplitude, CARRIER_HZ, pause_start, phase=start_phase),
+            sin_source(RINGING_SHARE * amplitude, RINGING_HZ, pause_start, 1 / tau, start_phase),
+            sin_source(amplitude, CARRIER_HZ, pause_end, phase=end_phase),
+            sin_source(RINGING_SHARE * amplitude, RINGING_HZ, pause_end, 1 / tau, end_phase),
+        ]
+        # Before its delay each phased source sits at VA sin(phase); these steps take that out.
+        held_start = -amplitude * math.sin(start_phase) + RINGING_SHARE * amplitude * math.sin(start_phase)
+        held_end = (1 + RINGING_SHARE) * amplitude * math.sin(end_phase)
+        parts.append(f"pwl(0 {-held_start:.9e} {pause_start - 1e-12:.9e} {-held_start:.9e} "
+                     f"{pause_start:.9e} 0)")
+        parts.append(f"pwl(0 {-held_end:.9e} {pause_end - 1e-12:.9e} {-held_end:.9e} {pause_end:.9e} 0)")
+    nodes = [node] + [f"{node}_{index}" for index in range(1, len(parts))] + ["0"]
+    return "\n".join(f"{name}_{index} {nodes[index]} {nodes[index + 1]} {part}" for index, part in enumerate(parts))

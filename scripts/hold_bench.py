@@ -4,8 +4,8 @@ import sys
 import carrier
 import model_params
 import model_sim
-from loop_bench import BenchError, Corner, logic_reset_state, run_ngspice, whole_circuit
-from waveform import (CARRIER_PERIOD, MeasureError, column, crossings, hold_figures, read_wrdata)
+from loop_bench import BenchError, Corner, logic_reset_state, run_waves, whole_circuit
+from waveform import CARRIER_PERIOD, MeasureError, column, crossings, hold_figures
 
 FIRST_RUN_STOP = 0.9e-6
 EARLIEST_CARRIER = 0.3e-6
@@ -54,10 +54,8 @@ def main():
 
     logic_state = logic_reset_state(corner)
     first = whole_circuit(corner, vlock, "Vsource source 0 0", FIRST_RUN_STOP, logic_state,
-                          replica_limiter(corner), ["ref_replica"])
-    run_ngspice(first, corner.folder, "hold_first", minutes=20)
-    waves = read_wrdata(corner.folder / "waves.txt")
-    (corner.folder / "waves.txt").rename(corner.folder / "hold_first.txt")
+                          replica_limiter(corner), ["ref_replica"], waves="hold_first")
+    waves = run_waves(first, corner.folder, "hold_first", minutes=20)
     early = crossings(column(waves, "time"), column(waves, "xdut.ref"), corner.vdd / 2, rising=True)
     if early:
         raise MeasureError(f"REF rises at {early[0] * 1e9:.1f} ns with no carrier")
@@ -67,10 +65,9 @@ def main():
 
     pause_start, pause_end = carrier.pause_times(start, PERIODS_BEFORE_PAUSE)
     stop = pause_end + AFTER_PAUSE
-    points = carrier.pwl_points(corner.carrier_mv * 1e-3, start, stop, pause_start, pause_end)
-    run_ngspice(whole_circuit(corner, vlock, carrier.pwl_source("Vsource", "source", points), stop, logic_state),
-                corner.folder, "hold", minutes=50)
-    waves = read_wrdata(corner.folder / "waves.txt")
+    sources = carrier.carrier_sources("Vsource", "source", corner.carrier_mv * 1e-3, start, pause_start, pause_end)
+    waves = run_waves(whole_circuit(corner, vlock, sources, stop, logic_state, waves="hold"), corner.folder, "hold",
+                      minutes=50)
     figures = hold_figures(waves, pause_start, pause_end, corner.vdd, gain)
     lockd_rises = crossings(column(waves, "time"), column(waves, "lockd"), corner.vdd / 2, rising=True)
     if lockd_rises:

@@ -89,16 +89,19 @@ def run_ngspice(deck_text, folder, name, minutes):
     return log
 
 
-PD_PULSE = (1e-9, 4e-9)
+def run_waves(deck_text, folder, name, minutes):
+    """Run a deck that writes NAME.txt by wrdata, and read those waves."""
+    run_ngspice(deck_text, folder, name, minutes)
+    return read_wrdata(folder / f"{name}.txt")
+
+
 # The ring's frequency reads 0.28% low at a 1 ns step and 0.02% low at 0.2 ns, against 0.05 ns.
 # Every whole-circuit run and the VCTRL search share the 0.2 ns step, so the error is the same in both.
 STEP, MAX_STEP = "0.5n", "0.2n"
+# KLU gives the same ring frequency as the sparse solver and is faster on these decks. It breaks
+# .noise, so only transient decks use it.
+TRANSIENT_OPTIONS = ["option klu"]
 SAVED = ["clkout", "enable", "lockd", "xdut.vctrl", "xdut.xfilter.c1", "xdut.ref", "xdut.up", "xdut.dn"]
-
-
-def pd_pulse(volts):
-    return (f"Vpd pd 0 pwl(0 0 {PD_PULSE[0]:.3e} 0 {PD_PULSE[0] + 1e-10:.3e} {volts} "
-            f"{PD_PULSE[1]:.3e} {volts} {PD_PULSE[1] + 1e-10:.3e} 0)")
 
 
 # LOGIC RESET STATE
@@ -156,7 +159,8 @@ def ic_lines(state, per_line=8):
     return [".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
 
 
-def whole_circuit(corner, vlock, rf_source, stop, logic_state, extra=(), extra_saved=(), title="* Whole circuit"):
+def whole_circuit(corner, vlock, rf_source, stop, logic_state, extra=(), extra_saved=(), title="* Whole circuit",
+                  waves="waves"):
     """The top level with its bias, carrier through 1 kohm and output loads, C1 and C2 charged to vlock.
 
     The logic starts in its reset state and the ring starts unbalanced, both by initial conditions.
@@ -180,8 +184,9 @@ def whole_circuit(corner, vlock, rf_source, stop, logic_state, extra=(), extra_s
         "set wr_vecnames",
         "option numdgt=10",
         "save " + " ".join(f"v({node})" for node in saved) + " i(vdd)",
+        *TRANSIENT_OPTIONS,
         f"tran {STEP} {stop * 1e9:.1f}n 0 {MAX_STEP}",
-        "wrdata waves.txt " + " ".join(f"v({node})" for node in saved) + " i(vdd)",
+        f"wrdata {waves}.txt " + " ".join(f"v({node})" for node in saved) + " i(vdd)",
         ".endc",
         ".end",
     ]
@@ -198,9 +203,10 @@ def output_loads(nodes):
 
 
 # LOCKED VCTRL
-def vco_sweep_deck(corner, voltages, stop_ns):
+def vco_sweep_deck(corner, voltages, stop_ns, waves="vco_sweep"):
     lines = [corner.preamble("* VCO frequency against VCTRL, with its real load")]
-    lines.append(pd_pulse(corner.vdd))
+    # Started as the whole circuit starts: PD low from the operating point and the ring unbalanced.
+    lines.append("Vpd pd 0 0")
     for index, volts in enumerate(voltages):
         lines += [
             f"Xbias{index} vdd 0 ibias{index} pd open_cp{index} open_ld{index} ibv{index} open_lim{index} wh_bias",
@@ -215,12 +221,14 @@ def vco_sweep_deck(corner, voltages, stop_ns):
         ]
     saved = " ".join(f"v(ck{index})" for index in range(len(voltages)))
     lines += [
+        ".ic " + " ".join(f"v(xvco{index}.outn1)=0" for index in range(len(voltages))),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        *TRANSIENT_OPTIONS,
         f"tran {STEP} {stop_ns}n 0 {MAX_STEP}",
-        f"wrdata vco_sweep.txt {saved}",
+        f"wrdata {waves}.txt {saved}",
         ".endc",
         ".end",
     ]
@@ -236,9 +244,7 @@ def settled_frequency(time, values, vdd, settle=0.2e-6):
 
 
 def sweep(corner, voltages, name, stop_ns):
-    run_ngspice(vco_sweep_deck(corner, voltages, stop_ns), corner.folder, name, minutes=10)
-    waves = read_wrdata(corner.folder / "vco_sweep.txt")
-    (corner.folder / "vco_sweep.txt").rename(corner.folder / f"{name}.txt")
+    waves = run_waves(vco_sweep_deck(corner, voltages, stop_ns, name), corner.folder, name, minutes=10)
     time = column(waves, "time")
     return [settled_frequency(time, column(waves, f"ck{index}"), corner.vdd) for index in range(len(voltages))]
 

@@ -6,9 +6,8 @@ from loop_bench import CARRIER_HZ, find_locked_vctrl, run_ngspice, settled_frequ
 from waveform import MeasureError, column, crossings, read_wrdata, value_at
 
 CARRIER_PERIOD = 1.0 / CARRIER_HZ
-LEAKAGE = 1e-9                    # on VCTRL, sinking
 LOCK_CAPACITOR = 1e-12            # C_LD as drawn; the currents below are referred to it
-PARK_RESISTANCE = 250e3           # two 500 kohm halves of the parking divider
+PARK_SPAN = 0.25                  # either side of mid-rail, for the park path's slope
 LIMITER_HYSTERESIS = 5e-3
 LIMITER_OFFSET = 0.0
 LIMITER_COUPLING_TAU = 100e-9     # first stage Rf1 Cf1
@@ -66,6 +65,10 @@ def pump_deck(corner, vout):
         "Xbias2 vdd 0 ibias2 pdon ibcp2 ibld2 ibv2 ibl2 wh_bias",
         "Xparked vdd 0 0 0 0 pdon 0 ibcp2 outpd wh_charge_pump",
         "Cpark outpd 0 1p",
+        "Iref3 vdd ibias3 5u",
+        "Xbias3 vdd 0 ibias3 pdon ibcp3 ibld3 ibv3 ibl3 wh_bias",
+        "Xforced vdd 0 0 0 0 pdon 0 ibcp3 outforced wh_charge_pump",
+        f"Vforced outforced 0 {corner.vdd / 2:.6f}",
         ".control",
         "set num_threads=1",
     ]
@@ -81,9 +84,25 @@ def pump_deck(corner, vout):
             f"let {name} = {sign}*i(vout)",
             f'echo "{name} = $&{name}"',
         ]
+    # Leakage is what the idle pump sinks from VCTRL; the park resistance is the slope of the park
+    # current between two forced voltages PARK_SPAN either side of mid-rail.
     lines += [
+        "alter vup dc=0",
+        "alter vdn dc=0",
+        f"alter vlock dc={corner.vdd}",
+        "op",
+        "let leakage = -i(vout)",
+        'echo "leakage = $&leakage"',
         "let park_v = v(outpd)",
         'echo "park_v = $&park_v"',
+        f"alter vforced dc={corner.vdd / 2 - PARK_SPAN:.6f}",
+        "op",
+        "let park_low = i(vforced)",
+        'echo "park_low = $&park_low"',
+        f"alter vforced dc={corner.vdd / 2 + PARK_SPAN:.6f}",
+        "op",
+        "let park_high = i(vforced)",
+        'echo "park_high = $&park_high"',
         ".endc",
         ".end",
     ]
@@ -91,11 +110,17 @@ def pump_deck(corner, vout):
 
 
 def pump_figures(values):
-    names = ["up_locked", "down_locked", "up_tracking", "down_tracking", "park_v"]
+    names = ["up_locked", "down_locked", "up_tracking", "down_tracking", "park_v", "leakage"]
     figures = dict(zip(names, need(values, names, "pump")))
+    low, high = need(values, ["park_low", "park_high"], "pump")
+    figures["park_resistance"] = 2 * PARK_SPAN / (low - high) if low != high else math.inf
     for name in names[:4]:
         if not 0.1e-6 < figures[name] < 20e-6:
             raise MeasureError(f"pump: {name} of {figures[name]:.3g} A is not a pump current")
+    if not abs(figures["leakage"]) < 0.1e-6:
+        raise MeasureError(f"pump: {figures['leakage']:.3g} A of leakage on VCTRL")
+    if not 10e3 < figures["park_resistance"] < 100e6:
+        raise MeasureError(f"pump: park resistance of {figures['park_resistance']:.3g} ohm is not a park path")
     return figures
 
 
@@ -319,8 +344,6 @@ def measure(corner):
 
     params["tuning_volts"], params["tuning_hz"] = tuning_table(corner, vlock, gain, found)
     params.update({
-        "leakage": LEAKAGE,
-        "park_resistance": PARK_RESISTANCE,
         "limiter_hysteresis": LIMITER_HYSTERESIS,
         "limiter_offset": LIMITER_OFFSET,
         "limiter_coupling_tau": LIMITER_COUPLING_TAU,

@@ -200,7 +200,7 @@ def model_pause_error_pct(corner_folder, params, vctrl, amplitude, periods_befor
     VCTRL in volts and amplitude the carrier's peak in volts. As on transistors, a PD pulse resets
     the logic, VCTRL and C1 start at vctrl, and the carrier starts so that its limited rising
     edges meet CLKOUT's. After periods_before carrier periods a 3 us pause starts at a falling
-    zero crossing, with 10% ringing at 13.97 MHz decaying with 100 ns at each edge.
+    zero crossing, with 10% ringing at 13.97 MHz in phase with the carrier, decaying with 100 ns, at each edge.
     Returns the signed error (positive when fast) and the pause's start and end in seconds.
     """
     folder = Path(corner_folder)

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import carrier
-from loop_bench import BenchError, Corner, find_locked_vctrl, logic_reset_state, run_ngspice, whole_circuit
-from waveform import MeasureError, column, error_pct, mean_between, mean_frequency, crossings, read_wrdata
+from loop_bench import BenchError, Corner, find_locked_vctrl, logic_reset_state, run_waves, whole_circuit
+from waveform import MeasureError, column, error_pct, mean_between, mean_frequency, crossings
 
 CARRIER_START = 0.3e-6
 STOP = 3.0e-6
@@ -31,17 +32,19 @@ def main():
     vlock, _, _ = find_locked_vctrl(corner)
     print(f"vctrl_lock_v = {vlock:.5f}")
     logic_state = logic_reset_state(corner)
-    points = carrier.pwl_points(corner.carrier_mv * 1e-3, CARRIER_START, STOP)
-    results = []
+    sources = carrier.carrier_sources("Vsource", "source", corner.carrier_mv * 1e-3, CARRIER_START)
+    # The two runs share nothing, so they run side by side.
+    runs = {}
     for sign, name in ((+1, "above"), (-1, "below")):
-        deck = whole_circuit(corner, vlock + sign * OFFSET, carrier.pwl_source("Vsource", "source", points), STOP, logic_state,
-                             title="* Tracking bench: whole circuit")
-        run_ngspice(deck, corner.folder, f"tracking_{name}", minutes=25)
-        waves = read_wrdata(corner.folder / "waves.txt")
-        (corner.folder / "waves.txt").rename(corner.folder / f"tracking_{name}.txt")
-        figures = tracking_figures(waves, corner.vdd, STOP)
-        print(f"pull_in_error_{name}_pct = {figures['pull_in_error_pct']:.5g}")
-        results.append(figures)
+        runs[name] = whole_circuit(corner, vlock + sign * OFFSET, sources, STOP, logic_state,
+                                   title="* Tracking bench: whole circuit", waves=f"tracking_{name}")
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        waves = {name: pool.submit(run_waves, deck, corner.folder, f"tracking_{name}", 25) for name, deck in runs.items()}
+        results = []
+        for name, future in waves.items():
+            figures = tracking_figures(future.result(), corner.vdd, STOP)
+            print(f"pull_in_error_{name}_pct = {figures['pull_in_error_pct']:.5g}")
+            results.append(figures)
     print(f"idd_ua = {worst(results, 'idd_ua'):.5g}")
     print(f"pull_in_error_pct = {worst(results, 'pull_in_error_pct'):.5g}")
 

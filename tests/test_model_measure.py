@@ -132,8 +132,27 @@ def test_echoed_values_and_missing_ones():
         model_params.need(values, ["up_locked", "down_locked"], "pump")
 
 
-def test_pump_current_out_of_range_fails():
-    values = {"up_locked": 1e-6, "down_locked": -1e-6, "up_tracking": 4e-6, "down_tracking": 4e-6, "park_v": 0.9}
+# 0.5 uA of park current either side of mid-rail, 0.25 V off it, is 1 Mohm.
+PUMP_VALUES = {"up_locked": 1e-6, "down_locked": 1.1e-6, "up_tracking": 4e-6, "down_tracking": 3.9e-6, "park_v": 0.9,
+               "leakage": 2e-10, "park_low": 0.25e-6, "park_high": -0.25e-6}
+
+
+def test_pump_figures_and_park_slope():
+    figures = model_params.pump_figures(dict(PUMP_VALUES))
+    assert figures["park_resistance"] == pytest.approx(1e6, rel=1e-9)
+    assert figures["leakage"] == 2e-10 and figures["down_locked"] == 1.1e-6
+
+
+@pytest.mark.parametrize("name, value", [("down_locked", -1e-6), ("leakage", 0.5e-6), ("leakage", -0.5e-6),
+                                         ("park_low", -0.5e-6), ("park_high", 0.25e-6), ("park_low", -0.25e-6)])
+def test_pump_figure_out_of_range_fails(name, value):
+    with pytest.raises(MeasureError):
+        model_params.pump_figures({**PUMP_VALUES, name: value})
+
+
+def test_pump_figure_missing_fails():
+    values = dict(PUMP_VALUES)
+    del values["park_high"]
     with pytest.raises(MeasureError):
         model_params.pump_figures(values)
 

@@ -2,9 +2,12 @@ PDK_ROOT ?= /opt/pdk
 KIT_LIB   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/wurren_hold.toml
+CROSSINGS = benches/crossings.toml
 PYTHON   ?= python3
+CORNERS   = tt ss_cold ff_hot
+RECORDED  = build/recorded
 
-.PHONY: all logic test hold signoff clean
+.PHONY: all logic test hold signoff recorded crossings clean
 
 all: hold
 
@@ -26,6 +29,45 @@ hold: logic
 test: logic
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+
+# RECORDED CASES
+# Whole-circuit runs too long for CI. Each writes its figures to build/recorded, and doc/recorded.rst
+# keeps them with the run that made them.
+RING_500NS = $(foreach corner,$(CORNERS),$(RECORDED)/ring500_30mv_$(corner).txt $(RECORDED)/ring500_1000mv_$(corner).txt)
+RISING     = $(foreach corner,$(CORNERS),$(RECORDED)/rising_10mv_$(corner).txt)
+REPLY      = $(RECORDED)/reply50_10mv_tt.txt $(RECORDED)/reply50_100mv_tt.txt
+
+recorded: $(RING_500NS) $(RISING) $(REPLY)
+
+# A target name reads CASE_AMPLITUDEmv_CORNER. A failed run keeps its output, and make -k goes on.
+amplitude = $(word 1,$(subst mv_, ,$(1)))
+corner    = $(word 2,$(subst mv_, ,$(1)))
+define recorded_run
+	mkdir -p $(RECORDED)
+	$(1) signoff sim $(CONFIG) hold --corner $(call corner,$*) --at carrier_mv=$(call amplitude,$*) \
+	  --out $(basename $@) > $@.log 2>&1; status=$$?; mv $@.log $@; exit $$status
+endef
+
+$(RECORDED)/ring500_%.txt: | logic
+	$(call recorded_run,WH_RINGING_TAU_NS=500)
+
+$(RECORDED)/rising_%.txt: | logic
+	$(call recorded_run,WH_PAUSE_EDGE=rising)
+
+$(RECORDED)/reply50_%.txt: | logic
+	$(call recorded_run,WH_REPLY_DEPTH=0.5)
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the operating ranges.
+CROSSING_CORNERS = ss_hot ff_cold ff_hot_low ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES = limiter_hysteresis limiter_noise startup loop_filter
+
+crossings: $(foreach corner,$(CROSSING_CORNERS),$(RECORDED)/crossings_$(corner).txt)
+
+$(RECORDED)/crossings_%.txt: | logic
+	mkdir -p $(RECORDED)
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $* --out $(basename $@) > $@.log 2>&1; \
+	  status=$$?; mv $@.log $@; exit $$status
 
 clean:
 	rm -rf build

@@ -29,10 +29,33 @@ def carrier_volts(moment, amplitude, start, pause_start=None, pause_end=None, ta
     return volts
 
 
-def pause_times(start, periods_before):
-    """First missing edge (a falling zero crossing) after whole periods of carrier, and the carrier's return."""
-    pause_start = start + (periods_before + 0.5) / CARRIER_HZ
+def pause_times(start, periods_before, rising=False):
+    """First missing edge (a falling zero crossing, or a rising one) after whole periods of carrier, and the
+    carrier's return."""
+    pause_start = start + (periods_before + (0.0 if rising else 0.5)) / CARRIER_HZ
     return pause_start, pause_start + PAUSE
+
+
+# CARD REPLY
+# The card's load modulation lowers the carrier by depth during every other half period of the
+# 847.5 kHz subcarrier, from reply_start to reply_end.
+SUBCARRIER_HZ = CARRIER_HZ / 16
+
+
+def reply_volts(moment, amplitude, start, reply_start, reply_end, depth):
+    """What the reply takes off the carrier at one moment."""
+    if not reply_start <= moment < reply_end:
+        return 0.0
+    if math.sin(2 * math.pi * SUBCARRIER_HZ * (moment - reply_start)) <= 0:
+        return 0.0
+    return -depth * amplitude * math.sin(carrier_phase(moment, start))
+
+
+def reply_source(name, node, next_node, amplitude, start, reply_start, reply_end, depth):
+    """A behavioural source from node to next_node that adds reply_volts; a stimulus, not part of the IP."""
+    window = f"u(time-{reply_start:.9e})*u({reply_end:.9e}-time)*u(sin({2 * math.pi * SUBCARRIER_HZ:.9e}*(time-{reply_start:.9e})))"
+    carrier_now = f"sin({2 * math.pi * CARRIER_HZ:.9e}*(time-{start:.9e}))"
+    return f"{name} {node} {next_node} v = {-depth * amplitude:.9e}*{carrier_now}*{window}"
 
 
 # SOURCES

@@ -152,3 +152,20 @@ def hold_figures(waves, pause_start, pause_end, vdd, gain_hz_per_v):
         last_rise = max(enable_rises, default=pause_end)
         figures["enable_return_periods"] = max(0.0, last_rise - pause_end) / CARRIER_PERIOD
     return figures
+
+
+def reply_figures(waves, reply_start, reply_end, vdd):
+    """Figures of a run with a card reply from reply_start to reply_end in place of the pause."""
+    time = column(waves, "time")
+    half = vdd / 2.0
+    clock_edges = crossings(time, column(waves, "clkout"), half, rising=True)
+    enable = column(waves, "enable")
+    if time[-1] < reply_end:
+        raise MeasureError("the run ends before the reply does")
+    if value_at(time, enable, reply_start) < half:
+        raise MeasureError("ENABLE is low when the reply starts")
+    return {
+        "reply_enable_falls": len(edges_between(crossings(time, enable, half, rising=False), reply_start, reply_end)),
+        "reply_error_pct": error_pct(mean_frequency(clock_edges, reply_end - 10 * CARRIER_PERIOD, reply_end)),
+        "reply_period_deviation_pct": worst_period_deviation_pct(clock_edges, reply_start - 1e-6, reply_end),
+    }

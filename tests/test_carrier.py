@@ -59,14 +59,10 @@ def test_sources_are_one_chain_to_ground():
     assert len(carrier.carrier_sources("Vsource", "source", AMPLITUDE, START).splitlines()) == 1
 
 
-def test_ngspice_sum_of_sources_is_the_carrier(tmp_path):
-    amplitude = 0.1
-    start = 0.3e-6
-    pause_start, pause_end = carrier.pause_times(start, 5)
-    stop = pause_end + 0.4e-6
+def simulate(tmp_path, sources, stop):
     deck = "\n".join([
         "* carrier sources",
-        carrier.carrier_sources("Vsource", "source", amplitude, start, pause_start, pause_end),
+        sources,
         "Rload source 0 1k",
         ".control",
         "set wr_singlescale",
@@ -80,9 +76,49 @@ def test_ngspice_sum_of_sources_is_the_carrier(tmp_path):
     (tmp_path / "carrier.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "carrier.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
     waves = read_wrdata(tmp_path / "waves.txt")
-    time, volts = column(waves, "time"), column(waves, "source")
+    return column(waves, "time"), column(waves, "source")
+
+
+def test_ngspice_sum_of_sources_is_the_carrier(tmp_path):
+    amplitude = 0.1
+    start = 0.3e-6
+    pause_start, pause_end = carrier.pause_times(start, 5)
+    stop = pause_end + 0.4e-6
+    time, volts = simulate(tmp_path, carrier.carrier_sources("Vsource", "source", amplitude, start, pause_start,
+                                                             pause_end), stop)
     worst = max(abs(value - carrier.carrier_volts(moment, amplitude, start, pause_start, pause_end))
                 for moment, value in zip(time, volts) if abs(moment - pause_end) > 0.2e-9)
     assert worst < 0.002 * amplitude
     inside = [value for moment, value in zip(time, volts) if pause_start + 1.5e-6 < moment < pause_end - 0.1e-6]
     assert max(abs(value) for value in inside) < 1e-4 * amplitude
+
+
+def test_rising_pause_starts_on_a_rising_crossing():
+    pause_start, _ = carrier.pause_times(START, 45, rising=True)
+    assert carrier.carrier_volts(pause_start - 1e-10, AMPLITUDE, START) < 0 < carrier.carrier_volts(
+        pause_start + 1e-10, AMPLITUDE, START)
+
+
+def test_reply_lowers_the_carrier_in_alternate_subcarrier_halves():
+    reply_start, reply_end = 1e-6, 3e-6
+    half = 0.5 / carrier.SUBCARRIER_HZ
+    moment = reply_start + 0.25 * half + 1 / carrier.CARRIER_HZ / 4 - ((reply_start - START) % (1 / carrier.CARRIER_HZ))
+    loaded = carrier.reply_volts(moment, AMPLITUDE, START, reply_start, reply_end, 0.5)
+    assert loaded == pytest.approx(-0.5 * carrier.carrier_volts(moment, AMPLITUDE, START), rel=1e-9)
+    assert carrier.reply_volts(moment + half, AMPLITUDE, START, reply_start, reply_end, 0.5) == 0.0
+    assert carrier.reply_volts(reply_end + 0.25 * half, AMPLITUDE, START, reply_start, reply_end, 0.5) == 0.0
+    assert carrier.SUBCARRIER_HZ == pytest.approx(847.5e3)
+
+
+def test_ngspice_reply_source(tmp_path):
+    amplitude, start = 0.1, 0.2e-6
+    reply_start, reply_end = 0.5e-6, 2.0e-6
+    sources = "\n".join([carrier.reply_source("Breply", "source", "carrier", amplitude, start, reply_start, reply_end, 0.5),
+                         carrier.carrier_sources("Vsource", "carrier", amplitude, start)])
+    time, volts = simulate(tmp_path, sources, 2.4e-6)
+    expected = [carrier.carrier_volts(moment, amplitude, start)
+                + carrier.reply_volts(moment, amplitude, start, reply_start, reply_end, 0.5) for moment in time]
+    edges = [reply_start + index * 0.5 / carrier.SUBCARRIER_HZ for index in range(4)] + [reply_end]
+    worst = max(abs(value - reference) for moment, value, reference in zip(time, volts, expected)
+                if min(abs(moment - edge) for edge in edges) > 0.3e-9)
+    assert worst < 0.002 * amplitude

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from waveform import (CARRIER_HZ, CARRIER_PERIOD, MeasureError, crossings, error_pct, hold_figures, mean_between,
-                      mean_frequency, read_wrdata, worst_period_deviation_pct)
+                      mean_frequency, read_wrdata, reply_figures, worst_period_deviation_pct)
 
 VDD = 1.8
 
@@ -131,6 +131,29 @@ def test_enable_that_never_returns_fails_its_row():
     waves, start, end = hold_case(return_periods=100.0)
     figures = hold_figures(waves, start, end, VDD, 30e6)
     assert figures["enable_return_periods"] > 12
+
+
+def test_reply_figures_count_enable_falls_and_error():
+    # The same run read as a reply: ENABLE falls once inside the window and the clock is 0.2% fast there.
+    waves, start, end = hold_case()
+    figures = reply_figures(waves, start, end, VDD)
+    assert figures["reply_enable_falls"] == 1
+    assert figures["reply_error_pct"] == pytest.approx(0.2, abs=0.005)
+    assert figures["reply_period_deviation_pct"] == pytest.approx(0.2, abs=0.02)
+    quiet, start, end = hold_case(pause_error=0.0, enable_delay=4e-6)
+    assert reply_figures(quiet, start, end, VDD)["reply_enable_falls"] == 0
+
+
+def test_reply_figures_need_enable_high_and_the_whole_reply():
+    waves, start, end = hold_case(enable_delay=-10e-9)
+    with pytest.raises(MeasureError):
+        reply_figures(waves, start, end, VDD)
+    waves, start, end = hold_case()
+    with pytest.raises(MeasureError):
+        reply_figures(waves, start, end + 2e-6, VDD)
+    del waves["v(enable)"]
+    with pytest.raises(MeasureError):
+        reply_figures(waves, start, end, VDD)
 
 
 # INPUT FILES

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
+import os
 import sys
 
 import carrier
 import model_params
 import model_sim
 from loop_bench import BenchError, Corner, logic_reset_state, run_waves, whole_circuit
-from waveform import CARRIER_PERIOD, MeasureError, column, crossings, hold_figures
+from waveform import CARRIER_PERIOD, MeasureError, column, crossings, hold_figures, reply_figures
 
 FIRST_RUN_STOP = 0.9e-6
 EARLIEST_CARRIER = 0.3e-6
@@ -44,8 +45,33 @@ def aligned_start(waves, vdd, delay):
     return usable[0] - delay
 
 
+# RECORDED CASES
+# The rows use the standard pause. The make targets of the recorded cases set these instead, and
+# those runs print transistor figures only, since the model's testbench knows the standard pause alone.
+RECORDED_SETTINGS = ("WH_RINGING_TAU_NS", "WH_PAUSE_EDGE", "WH_REPLY_DEPTH")
+
+
+def recorded_case(environ):
+    """The recorded case that the environment asks for, or None for the standard pause."""
+    if not any(name in environ for name in RECORDED_SETTINGS):
+        return None
+    try:
+        tau = float(environ.get("WH_RINGING_TAU_NS", "100")) * 1e-9
+        depth = float(environ.get("WH_REPLY_DEPTH", "0"))
+    except ValueError as error:
+        raise BenchError(f"unreadable recorded-case setting: {error}") from None
+    edge = environ.get("WH_PAUSE_EDGE", "falling")
+    if edge not in ("falling", "rising") or not 10e-9 <= tau <= 2e-6 or not 0 <= depth < 1:
+        raise BenchError(f"no such recorded case: edge {edge}, ringing {tau * 1e9:g} ns, reply depth {depth:g}")
+    return {"tau": tau, "rising": edge == "rising", "depth": depth}
+
+
 def main():
     corner = Corner()
+    case = recorded_case(os.environ)
+    standard = case is None
+    if standard:
+        case = {"tau": carrier.RINGING_TAU, "rising": False, "depth": 0.0}
     # The model's block runs include the locked-VCTRL search, so the transistor run takes its result.
     params = model_params.measure(corner)
     vlock, gain = params["vctrl_lock"], params["kvco_hz_per_v"]
@@ -63,17 +89,29 @@ def main():
     start = aligned_start(waves, corner.vdd, delay)
     print(f"limiter_delay_ns = {delay * 1e9:.3f}")
 
-    pause_start, pause_end = carrier.pause_times(start, PERIODS_BEFORE_PAUSE)
+    amplitude = corner.carrier_mv * 1e-3
+    pause_start, pause_end = carrier.pause_times(start, PERIODS_BEFORE_PAUSE, case["rising"])
     stop = pause_end + AFTER_PAUSE
-    sources = carrier.carrier_sources("Vsource", "source", corner.carrier_mv * 1e-3, start, pause_start, pause_end)
+    if case["depth"]:
+        # A card reply in place of the pause, over the same window.
+        sources = "\n".join([
+            carrier.reply_source("Breply", "source", "carrier", amplitude, start, pause_start, pause_end, case["depth"]),
+            carrier.carrier_sources("Vsource", "carrier", amplitude, start)])
+    else:
+        sources = carrier.carrier_sources("Vsource", "source", amplitude, start, pause_start, pause_end, case["tau"])
     waves = run_waves(whole_circuit(corner, vlock, sources, stop, logic_state, waves="hold"), corner.folder, "hold",
                       minutes=50)
-    figures = hold_figures(waves, pause_start, pause_end, corner.vdd, gain)
+    if case["depth"]:
+        figures = reply_figures(waves, pause_start, pause_end, corner.vdd)
+    else:
+        figures = hold_figures(waves, pause_start, pause_end, corner.vdd, gain)
     lockd_rises = crossings(column(waves, "time"), column(waves, "lockd"), corner.vdd / 2, rising=True)
     if lockd_rises:
         print(f"lockd_rise_us = {lockd_rises[0] * 1e6:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if not standard:
+        return
 
     model_offset, _, _ = model_sim.model_pause_error_pct(corner.folder, params, vlock, corner.carrier_mv * 1e-3,
                                                          periods_before=PERIODS_BEFORE_PAUSE, after=AFTER_PAUSE)

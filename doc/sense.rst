@@ -1,0 +1,27 @@
+Pause sensing on a strong carrier
+=================================
+
+The pause sampler must see the carrier stop within a quarter period, at every amplitude from 10 mV to 1 V. REF cannot serve it above about 30 mV. The card's tank rings on in phase after the envelope drops, at 10% of the carrier, and REF's fixed 3 to 7 mV window is crossed by that ringing for 100 to 350 ns. We therefore add a second comparator, SENSE, whose window follows the carrier's envelope, and the sampler reads SENSE. The PFD and the no-carrier count keep reading REF, and REF keeps its fixed window, so the hysteresis row keeps its plain reading.
+
+Design
+------
+
+SENSE is a block of its own, ``wh_sense``, placed beside the limiter and fed from RFIN through its own MIM coupling capacitor, so that it sees the carrier before any stage clips. It has its own bias line from ``wh_bias``.
+
+- **Comparator.** A differential comparator compares the AC-coupled carrier against a threshold that its own output switches between +W/2 and -W/2 about the input's bias point. A gain stage of about two ahead of it keeps the ringing and the threshold below its clipping level up to 1 V, while the carrier itself may clip.
+- **Window.** W is the larger of a floor near REF's window (about 5 mV) and k A, with k between 0.3 and 0.4 at every corner and mismatch sample. At the floor, below about 15 mV, SENSE behaves as REF does. Ringing of 0.1 A then stays inside the window, and the carrier crosses it with a factor of two or more to spare.
+- **Envelope.** A peak detector on the coupled input, with a replica to cancel its own offset, gives A. It rises within two carrier periods and decays with a time constant of 1 to 3 us. The window therefore stays above the ringing through the start of a pause, and has fallen well below the carrier by the pause's end (3 us).
+- **Load modulation.** A card reply dips the envelope by up to about 60% for 590 ns at a time. The slow decay keeps the window near k times the unloaded amplitude through a dip, so the loaded carrier still crosses it.
+- **Budget.** Input-referred offset below 1 mV sigma, so that k holds at 20 mV. About 40 uA, within the 450 uA row. The extra load on RFIN stays below 0.5 pF, so the noise row (REF's Schmitt input) is not moved.
+
+Sampling
+--------
+
+The logic registers SENSE once on CK's falling edge, and every decision of the sampler uses registered samples. Two equal samples in a row drop ENABLE while LOCKD is high. REF's edges still clock the PFD and restart the no-carrier count.
+
+Checks
+------
+
+- A limiter-only ringing bench at 12, 20, 30, 50, 100, 300 and 1000 mV, with 100 ns and 500 ns ringing decays, counts SENSE edges later than a quarter carrier period after the first missing edge. It runs at every corner in CI, and any case that still counts an edge is listed.
+- The hold bench's 100 mV rows (``enable_delay_100mv``, ``enable_ringing``) bind ENABLE's fall and the absence of early rises on the whole circuit.
+- The 30 mV and 1 V whole-circuit cases with 500 ns ringing, the pause at a rising crossing and the card reply are recorded make targets.

@@ -51,6 +51,7 @@ Whole circuit and benches
 
 - **Frequency error from the time step.** The ring's frequency read 0.28% low with a 1 ns maximum step and 0.02% low with 0.2 ns, against 0.05 ns. The whole-circuit runs and the locked-VCTRL search share a 0.2 ns maximum step, so the error is the same in lock and in the pause.
 - **A PD pulse at the start of the hold run upset the limiter.** The Schmitt's window at its input is about 32 mV, and a 3 ns PD pulse left REF toggling for about 300 ns. Those edges enabled the PFD before the carrier arrived, and DN then pumped 4 uA off the loop filter for 0.7 us. The whole-circuit runs now start with PD low, the logic held in its reset state and REF held low by initial conditions. A first attempt left REF high, and the REF flip-flop then saw a rising clock at time zero with the same result. The same hazard exists in the product after a release of PD, where the limiter settles for about 1.7 us. It is on the pending list.
-- **Whole circuit and VCTRL search disagree at ss_cold (open).** The search runs the VCO alone after a PD pulse and found 1.1071 V for 27.12 MHz. The whole circuit at that VCTRL ran 0.80% fast in the hold bench's first run, so the loop pulled C1 from the start, LOCKD did not rise before the pause, and every hold row missed at ss_cold. The VCO alone started from its operating point reads 0.47% fast at the same VCTRL. The same whole-circuit deck cut from 0.9 us to 0.5 us read 0.44%, so the ss_cold ring's frequency also depends on the run by about 0.35%. At tt and ff_hot the two agree within 0.01%. The cause is not found yet, and the search is left as it was run so that CI repeats these figures. It is on the pending list.
+- **Whole circuit and VCTRL search disagree at ss_cold.** The search ran the VCO alone after a PD pulse and found 1.1071 V for 27.12 MHz, and the whole circuit at that VCTRL ran 0.80% fast, so every ss_cold hold row missed. The cause was the bias isolation gate. It passes nbias (about 0.8 V) through a standard nfet whose Vgs sits below its 0.86 V threshold at ss_cold, with the pfet off, so every mirror recovered over about 1 us after a PD release and the search averaged inside that tail. The isolation nfet is now LVT (0.84/0.5), and the search starts as the whole circuit does, from the operating point with PD low and the ring unbalanced. The search then gives 1.0980 V, and the whole circuit's first run at that VCTRL reads 0.012% fast at ss_cold.
+- **Ringing started in antiphase.** The hold bench's ringing at the pause edge turned the carrier back at the first missing edge, so the sampler saw two equal samples at once and ENABLE fell early. A tank left undriven rings on in phase. The carrier is now built of delayed SIN sources whose ringing continues the carrier's phase at each edge, and a test runs the sources in ngspice against the reference waveform.
 - **Too few VCO edges in the coarse search.** A 0.3 us window holds only eight edges at 27 MHz, so every point read as stopped. The coarse runs now measure over 0.5 us and accept six edges.
 - **Asynchronous resets never fired in the RTL bench.** A variable initialised to 1 at time zero gives no edge, so the flip-flops stayed unknown. PD now rises after time zero.

@@ -8,7 +8,7 @@ Xpdinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * The V-I drain and the IBV line share one diode, which sums the control
 * current with the 5 uA floor before it is mirrored to the tails.
 Xvi IBV VCTRL vis VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 10 fF on VCTRL, bootstrapped by the source
-Xrdeg vis visw VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 47 kohm sets the gain near 30 MHz/V
+Xrdeg vis visw VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm at tt sets the gain near 30 MHz/V
 Xvisw visw pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few hundred ohm, small against rdeg
 
 * CURRENT REFERENCE

@@ -16,7 +16,12 @@ Xckbuf ck_vco VSS VSS VDD VDD ck sky130_fd_sc_hd__clkbuf_4
 Xlock VDD VSS err relock PD ibld LOCKD wh_lock_detector
 
 * LOGIC
-Xcontrol VDD VSS ck LOCKD PD ref CLKOUT dn ENABLE err park relock up wh_control
+Xcontrol VDD VSS ck LOCKD PD ref clkdiv dn ENABLE err park relock up wh_control
+
+* CLOCK OUTPUT
+* The divider's flip-flop also clocks the PFD's DN, so the microcontroller's clock load is kept
+* off the loop's feedback by a buffer.
+Xclkout clkdiv VSS VSS VDD VDD CLKOUT sky130_fd_sc_hd__clkbuf_2
 
 * WIRE LOADS
 * Estimates for a compact core: about 0.2 fF/um of metal 2 or 3.
@@ -30,5 +35,10 @@ Cw_err err VSS 10f
 Cw_relock relock VSS 10f
 Cw_park park VSS 10f
 Cw_lockd LOCKD VSS 15f
+Cw_clkdiv clkdiv VSS 10f
+Cw_ibcp ibcp VSS 20f
+Cw_ibld ibld VSS 20f
+Cw_ibv ibv VSS 20f
+Cw_ibl ibl VSS 20f
 
 .ends wurren_hold

@@ -53,7 +53,7 @@ class Corner:
 # KIT CELLS
 # The top level's clock buffer and the benches' output loads are kit cells that no listed block
 # uses, so their subcircuits are copied from the PDK into the run folder.
-BENCH_KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"]
+BENCH_KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__buf_2"]
 
 
 def kit_subckts(names, present, kit_text):

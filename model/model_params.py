@@ -1,6 +1,7 @@
 import json
 import math
 import re
+from pathlib import Path
 
 from loop_bench import CARRIER_HZ, find_locked_vctrl, run_ngspice, settled_frequency, sweep
 from waveform import MeasureError, column, crossings, read_wrdata, value_at
@@ -240,6 +241,26 @@ def lock_figures(waves, vdd, capacitor=LOCK_CAPACITOR):
 
 
 # LIMITER
+HYSTERESIS_DECK = Path(__file__).resolve().parent.parent / "benches" / "limiter_hysteresis.sp"
+
+
+def hysteresis_deck(corner, bench=HYSTERESIS_DECK):
+    """The limiter's hysteresis bench with this corner's models and cells in place of its title line."""
+    try:
+        body = bench.read_text().split("\n", 1)[1]
+    except (OSError, IndexError):
+        raise MeasureError(f"cannot read the hysteresis bench {bench}") from None
+    return "\n".join(["* Limiter hysteresis and offset for the model", *corner.includes(), f".param vdd={corner.vdd}", body])
+
+
+def hysteresis_figures(values):
+    """Hysteresis and offset in volts from the bench's printed millivolts; 999 flags a lost state."""
+    hysteresis, offset = need(values, ["hysteresis_mv", "offset_mv"], "limiter hysteresis")
+    if not 0 < hysteresis < 50 or not abs(offset) < 25:
+        raise MeasureError(f"limiter hysteresis {hysteresis:g} mV and offset {offset:g} mV are not a window")
+    return {"limiter_hysteresis": hysteresis * 1e-3, "limiter_offset": offset * 1e-3}
+
+
 def limiter_deck(corner, amplitude, stop=0.9e-6):
     lines = [corner.preamble("* Limiter delay on a steady carrier")]
     lines += [
@@ -334,20 +355,21 @@ def measure(corner):
     run_ngspice(lock_deck(corner), corner.folder, "model_lock_detector", minutes=5)
     params.update(lock_figures(read_wrdata(corner.folder / "lock_detector.txt"), corner.vdd))
 
+    log = run_ngspice(hysteresis_deck(corner), corner.folder, "model_hysteresis", minutes=5)
+    params.update(hysteresis_figures(echoed(log.read_text())))
+    params["limiter_coupling_tau"] = LIMITER_COUPLING_TAU
+
+    # The delay is what the model's comparator leaves of the measured lag, so the two agree at this amplitude.
     amplitude = corner.carrier_mv * 1e-3
     run_ngspice(limiter_deck(corner, amplitude), corner.folder, "model_limiter", minutes=5)
     waves = read_wrdata(corner.folder / "limiter.txt")
     edges = crossings(column(waves, "time"), column(waves, "ref"), corner.vdd / 2, rising=True)
     total_lag = rising_edge_lag(edges)
     params["limiter_lag"] = total_lag
-    params["limiter_delay"] = max(MODEL_STEP, total_lag - comparator_lag(amplitude))
+    params["limiter_delay"] = max(MODEL_STEP, total_lag - comparator_lag(
+        amplitude, params["limiter_hysteresis"], params["limiter_offset"], params["limiter_coupling_tau"]))
 
     params["tuning_volts"], params["tuning_hz"] = tuning_table(corner, vlock, gain, found)
-    params.update({
-        "limiter_hysteresis": LIMITER_HYSTERESIS,
-        "limiter_offset": LIMITER_OFFSET,
-        "limiter_coupling_tau": LIMITER_COUPLING_TAU,
-    })
     return params
 
 

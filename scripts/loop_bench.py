@@ -35,19 +35,15 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"missing {path}")
 
-    def preamble(self, title):
+    def includes(self):
+        """Models, the blocks' cells, the kit cells that the benches add, and the top level."""
         extra = self.folder / "kit_cells.spice"
         if not extra.exists():
             extra.write_text(kit_subckts(BENCH_KIT_CELLS, self.netlist.read_text(), KIT_CELLS.read_text()))
-        return "\n".join([
-            title,
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            f'.include "{extra}"',
-            f'.include "{ROOT / "ip" / "wurren_hold.spice"}"',
-            f".param vdd={self.vdd}",
-            "Vdd vdd 0 {vdd}",
-        ])
+        return [f'.include "{path}"' for path in (self.header, self.netlist, extra, ROOT / "ip" / "wurren_hold.spice")]
+
+    def preamble(self, title):
+        return "\n".join([title, *self.includes(), f".param vdd={self.vdd}", "Vdd vdd 0 {vdd}"])
 
 
 # KIT CELLS

@@ -326,3 +326,33 @@ def test_sweep_file_gives_each_vco_its_frequency(tmp_path):
 
 def test_coarse_grid_is_that_of_the_vctrl_search():
     assert model_params.coarse_voltages(1.8) == pytest.approx([0.3 + 0.1 * step for step in range(15)])
+
+
+# LIMITER WINDOW
+def test_hysteresis_figures_in_volts():
+    figures = model_params.hysteresis_figures({"hysteresis_mv": 5.75, "offset_mv": -0.47, "duty_pct": 49.0})
+    assert figures == {"limiter_hysteresis": pytest.approx(5.75e-3), "limiter_offset": pytest.approx(-0.47e-3)}
+
+
+@pytest.mark.parametrize("values", [{"hysteresis_mv": 999, "offset_mv": 999}, {"hysteresis_mv": -1, "offset_mv": 0},
+                                    {"offset_mv": 0.1}])
+def test_lost_or_missing_window_fails(values):
+    with pytest.raises(MeasureError):
+        model_params.hysteresis_figures(values)
+
+
+def test_hysteresis_deck_takes_the_bench_body(tmp_path):
+    class Corner:
+        vdd = 1.62
+
+        @staticmethod
+        def includes():
+            return ['.include "models.spice"']
+    bench = tmp_path / "bench.sp"
+    bench.write_text("limiter hysteresis\nvdd vdd 0 {vdd}\n.end\n")
+    deck = model_params.hysteresis_deck(Corner, bench)
+    lines = deck.splitlines()
+    assert lines[0].startswith("*") and "limiter hysteresis" not in deck
+    assert ".param vdd=1.62" in lines and "vdd vdd 0 {vdd}" in lines
+    with pytest.raises(MeasureError):
+        model_params.hysteresis_deck(Corner, tmp_path / "missing.sp")

@@ -66,13 +66,13 @@ tran 0.5n 4u 0 0.5n
 let vth = 0.5*v(vdd)[0]
 let duty_mean = -1
 meas tran duty_mean avg v(out) from=2.5u to=3.975u
-let duty_pct = 100*duty_mean/v(vdd)[0]
+let ref_duty_pct = 100*duty_mean/v(vdd)[0]
 let tcross = 1
 let tout = 1
 meas tran tcross when v(src)=0 rise=1 from=3u
 meas tran tout when v(out)=$&vth rise=1 from=$&tcross
 let delay_ns = 1e9*(tout - tcross)
-echo "duty_pct = $&duty_pct"
+echo "ref_duty_pct = $&ref_duty_pct"
 echo "delay_ns = $&delay_ns"
 .endc
 .end

@@ -33,31 +33,52 @@ xrf2 o2 a2 VSS sky130_fd_pr__res_high_po_0p35 l=900
 * SCHMITT REFERENCE
 * Replica of the comparator with its input tied to its output, so vm follows the trip point.
 * The lvt pfet keeps the trip near VDD/2 at ss_cold, where the window would otherwise sit off centre.
+* Devices are four times the area of the first cut to keep the input-referred offset near 0.4 mV sigma.
 xhr vr IBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrpr vm vm vr VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrnr vm vm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcvm vm VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xrpr vm vm vr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnr vm vm VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcvm vm VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; holds vm still against the carrier through Rb3
 
 * SCHMITT INPUT
-* Rb3/(Rb3+R2) and Cfb/(Cc3+Cfb+parasitics) are both 1/56, so the window at n is VDD/56
-* from rest and on every edge alike (no decay between ringing cycles in a pause).
+* Rb3/(Rb3+R2) and Cfb/(Cc3+Cfb+parasitics) are both about 1/32, so the window at n is the same
+* from rest and on every edge (no decay between ringing cycles in a pause).
+* vm is a diode of about 20 kohm, so R2's current alone would move it by 15 mV with the output state
+* and double the window. R2b carries the opposite current from e, and vm stays put.
 xcc3 o2 n sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xrb3 vm n VSS sky130_fd_pr__res_high_po_0p35 l=22
-xr2 n fb VSS sky130_fd_pr__res_high_po_0p35 l=1260
-xcfb fb n sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+xrb3 vm n VSS sky130_fd_pr__res_high_po_0p35 l=43
+xr2 n fb VSS sky130_fd_pr__res_high_po_0p35 l=1340
+xcfb fb n sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xr2b vm e VSS sky130_fd_pr__res_high_po_0p35 l=1383 ; R2 plus Rb3
 
 * COMPARATOR
-* Copies of the replica fingers at its current density (2x, then 1x), so the pair trips at vm.
-xhc vc IBL VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcp c n vc VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn c n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Two copies of the replica, repeated rather than drawn with nf, because the kit's nf=2 and nf=4
+* devices do not scale like copies and left a 6 mV trip offset at ff_hot.
+xhca vc IBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhcb vc IBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcpa c n vc VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpb c n vc VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcna c n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcnb c n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcoff c pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* COMPARATOR LOAD
+* Rl to a replica of the next stage holds c within about 150 mV of that stage's trip point, so c
+* rests near its trip and slews only that far. Without it c rests at a rail, and each trip needed
+* 5 to 20 mV of overdrive at n beyond the window, most at ff_hot.
+* No current flows in Rl when c sits at vm2, so the load does not move the trip.
+xhl vl IBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlpr vm2 vm2 vl VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnr vm2 vm2 sl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlsw sl pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the path from xcoff through Rl in power-down
+xrl c vm2 VSS sky130_fd_pr__res_high_po_0p35 l=30
+
+* SECOND STAGE
 xhd vd IBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdp d c vd VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn d c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * FEEDBACK AND OUTPUT BUFFERS
-* R2 and Cfb load fb with about 130 fF, so they get their own driver and the replica stage stays light.
+* R2 and Cfb load fb with about 150 fF, so they get their own driver and the replica stage stays light.
 xen e d VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xep e d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfn fb e VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

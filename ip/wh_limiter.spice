@@ -48,7 +48,12 @@ xcc3 o2 n sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrb3 vm n VSS sky130_fd_pr__res_high_po_0p35 l=43
 xr2 n fb VSS sky130_fd_pr__res_high_po_0p35 l=1340
 xcfb fb n sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
-xr2b vm e VSS sky130_fd_pr__res_high_po_0p35 l=1383 ; R2 plus Rb3
+xr2b vm eg VSS sky130_fd_pr__res_high_po_0p35 l=1383 ; R2 plus Rb3
+
+* R2b is opened in power-down, where e sits at VDD and would draw 1.6 uA through the replica.
+* Both halves pass a rail level, so the gate conducts at ss_cold.
+xgn eg pdb e VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgp eg PD e VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * COMPARATOR
 * Two copies of the replica, repeated rather than drawn with nf, because the kit's nf=2 and nf=4

@@ -33,7 +33,8 @@ xrf2 o2 a2 VSS sky130_fd_pr__res_high_po_0p35 l=900
 * SCHMITT REFERENCE
 * Replica of the comparator with its input tied to its output, so vm follows the trip point.
 * The lvt pfet keeps the trip near VDD/2 at ss_cold, where the window would otherwise sit off centre.
-* Devices are four times the area of the first cut to keep the input-referred offset near 0.4 mV sigma.
+* Areas give an input-referred offset near 0.4 mV sigma at tt. At ff_hot the mirror pfets leave
+* triode and their mismatch doubles it.
 xhr vr IBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrpr vm vm vr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrnr vm vm VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -11,7 +11,12 @@ Limiter
 - **Window off centre at ss_cold.** The replica's trip point was 0.54 V against VDD/2 of 0.81 V, about 1.3 mV of offset. The replica, comparator and following stage use LVT PMOS, so the trip sits within about 80 mV of VDD/2.
 - **REF duty 46.5% at tt.** R2 and Cfb loaded the current-limited stage and slowed its rising edge by 1.4 ns. A separate driver for the feedback network brought the duty to about 49%.
 - **A half-size replica copy did not trip at vm.** Halving current and W/L did not keep the current density, and the offset reached 2.6 mV at ff_hot. The copies now use identical fingers.
-- **Comparator overdrive dominates the hysteresis at ff_hot (open).** The comparator's output must slew about 1 V before the next stage trips, which needs 20 to 40 mV of overdrive at the Schmitt input beyond the ratio-set window. The hysteresis reads 8.6 mV and the duty 43.5% at ff_hot. A comparator that rests near its trip point, or more comparator current, is the next step.
+- **Window doubled by a loaded reference.** The Schmitt's divider returned to vm, a replica diode of about 20 kohm, and R2's current moved vm by about 15 mV with the output state. The window at the Schmitt input was near 61 mV instead of 32 mV and spread with corner, which read 8.6 mV at ff_hot against 7 mV. A second resistor from the complementary node now carries the opposite current into vm, and vm has a larger capacitor.
+- **Multi-finger devices are not copies.** The comparator was drawn as nf=2 and nf=4 devices beside single-finger replicas, and the kit's fingered devices do not scale like copies. This left a 6 mV trip offset at the Schmitt input at ff_hot, none at tt, and REF duty of 43.5%. The comparator is now repeated instances of the replica.
+- **Comparator resting at a rail.** Its output had to slew 0.6 to 0.85 V before the next stage tripped, which added 5 to 20 mV of overdrive beyond the window, most at ff_hot. A resistor to a replica of the next stage keeps the output within about 150 mV of that stage's trip.
+- **New power-down leaks.** The comparator's power-down pull-up fed the new load resistor into its replica diode (22 uA at ff_hot), and the balance resistor drew 1.6 uA. Both paths now open through switches at a rail.
+- **Offset from small matched devices.** A 0.42/1 nfet and a 2/0.5 LVT pfet in the replica and comparator gave 1.05 mV sigma at the input. Four times the area gives 0.44 mV at tt. At ff_hot the mirror pfets leave triode and the sigma is near 1 mV, and one of 20 samples there gives REF duty of 57.3% (no row binds duty under mismatch at ff_hot; it is recorded here as found).
+- **Scratch decks without the sign-off start-up settings.** A deck run by hand without ``ngbehavior=hsa`` read a stage gain of 7 instead of 12 and a wrong trip point. Scratch decks now take the ``.spiceinit`` that ``signoff sim`` writes.
 - **ngspice control pitfalls.** Vectors belong to each analysis's plot, and ``<`` and ``>`` inside ``let`` are read as redirection. Results are carried in ``set`` variables and comparisons use ``lt`` and ``gt``.
 
 VCO

@@ -16,7 +16,7 @@ Xckbuf ck_vco VSS VSS VDD VDD ck sky130_fd_sc_hd__clkbuf_4
 Xlock VDD VSS err relock PD ibld LOCKD wh_lock_detector
 
 * LOGIC
-Xcontrol VDD VSS ck LOCKD PD ref CLKOUT dn ENABLE err park relock up wh_control
+Xcontrol VDD VSS ck LOCKD PD ref ref CLKOUT dn ENABLE err park relock up wh_control
 
 * WIRE LOADS
 * Estimates for a compact core: about 0.2 fF/um of metal 2 or 3.

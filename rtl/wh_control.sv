@@ -4,6 +4,7 @@ module wh_control (
   input  logic LOCKD,   // lock detector, asynchronous
   input  logic PD,      // power-down, asynchronous
   input  logic REF,     // limited carrier, asynchronous
+  input  logic SENSE,   // pause comparator, asynchronous
   output logic CLKOUT,  // 13.56 MHz, also the PFD feedback
   output logic DN,
   output logic ENABLE,
@@ -14,8 +15,9 @@ module wh_control (
 );
 
   localparam int QUIET_CYCLES = 16;     // CK cycles without a REF edge that mean no carrier
+  localparam int EDGE_WINDOW = 4;       // CK cycles in which a second REF edge confirms the carrier
   localparam int PAIRS_TO_ENABLE = 8;
-  localparam int FROZEN_CYCLES = 128;   // CK cycles of ENABLE low before RELOCK
+  localparam int FROZEN_PAIRS = 64;     // pair periods of ENABLE low before RELOCK, 127 or 128 CK cycles
 
   // DIVIDER
   always_ff @(posedge CK or posedge PD)
@@ -23,24 +25,34 @@ module wh_control (
     else    CLKOUT <= ~CLKOUT;
 
   // PHASE-FREQUENCY DETECTOR
-  logic pfd_clear;
-  assign pfd_clear = PD | ~ENABLE | (UP & DN);
+  // The clear is held by a C-element until both flip-flops read low, so its width is set by
+  // the slower flip-flop and not by the first to clear. A majority gate with its output fed
+  // back to one input is the C-element. It and the reset gate are kit cells in the gate
+  // netlist, because synthesis would break up the loop and the flow would time it away.
+  logic pfd_hold, pfd_reset_n;
 
-  always_ff @(posedge REF or posedge pfd_clear)
-    if (pfd_clear) UP <= 1'b0;
-    else           UP <= 1'b1;
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__maj3_1  pfd_hold_gate  (.A(UP), .B(DN), .C(pfd_hold), .X(pfd_hold));
+  sky130_fd_sc_hd__nor3b_1 pfd_reset_gate (.A(PD), .B(pfd_hold), .C_N(ENABLE), .Y(pfd_reset_n));
+`else
+  assign pfd_hold    = (UP & DN) | (pfd_hold & (UP | DN));
+  assign pfd_reset_n = ~(PD | pfd_hold | ~ENABLE);
+`endif
 
-  always_ff @(posedge CLKOUT or posedge pfd_clear)
-    if (pfd_clear) DN <= 1'b0;
-    else           DN <= 1'b1;
+  always_ff @(posedge REF or negedge pfd_reset_n)
+    if (!pfd_reset_n) UP <= 1'b0;
+    else              UP <= 1'b1;
+
+  always_ff @(posedge CLKOUT or negedge pfd_reset_n)
+    if (!pfd_reset_n) DN <= 1'b0;
+    else              DN <= 1'b1;
 
   assign ERR = UP ^ DN;
 
   // REF EDGE DETECTION
   // A toggle on REF crosses into the CK domain, so an edge is seen even when REF is
   // faster than the sampling and no edge is lost to a short pulse.
-  logic ref_toggle;
-  logic toggle_meta, toggle_sync, toggle_seen;
+  logic ref_toggle, toggle_sync, toggle_seen;
   logic ref_edge;
 
   always_ff @(posedge REF or posedge PD)
@@ -48,83 +60,101 @@ module wh_control (
     else    ref_toggle <= ~ref_toggle;
 
   always_ff @(negedge CK or posedge PD)
-    if (PD) {toggle_meta, toggle_sync, toggle_seen} <= 3'b000;
-    else    {toggle_meta, toggle_sync, toggle_seen} <= {ref_toggle, toggle_meta, toggle_sync};
+    if (PD) {toggle_sync, toggle_seen} <= 2'b00;
+    else    {toggle_sync, toggle_seen} <= {ref_toggle, toggle_sync};
 
   assign ref_edge = toggle_sync ^ toggle_seen;
 
   // NO-CARRIER COUNT
+  // Counts CK cycles since the last REF edge up to QUIET_CYCLES, which means no carrier.
+  // A lone edge after that only opens a window, and the carrier counts as back when a
+  // second edge follows within EDGE_WINDOW cycles, so one spurious edge never enables the pump.
+  localparam logic [4:0] QUIET = 5'(QUIET_CYCLES);
+  localparam logic [4:0] LONE_EDGE_END = 5'(QUIET_CYCLES + EDGE_WINDOW);
+
   logic [4:0] quiet_count;
-  logic       no_carrier;
+  logic [4:0] quiet_next;
+  logic       no_carrier, no_carrier_next;
+
+  always_comb
+    if (ref_edge)                        quiet_next = quiet_count == QUIET ? QUIET + 5'd1 : 5'd0;
+    else if (quiet_count == LONE_EDGE_END) quiet_next = QUIET;
+    else if (quiet_count == QUIET)       quiet_next = QUIET;
+    else                                 quiet_next = quiet_count + 5'd1;
 
   always_ff @(negedge CK or posedge PD)
-    if (PD)               quiet_count <= 5'(QUIET_CYCLES);
-    else if (ref_edge)    quiet_count <= '0;
-    else if (!no_carrier) quiet_count <= quiet_count + 5'd1;
+    if (PD) quiet_count <= QUIET;
+    else    quiet_count <= quiet_next;
 
-  assign no_carrier = quiet_count == 5'(QUIET_CYCLES);
+  assign no_carrier      = quiet_count >= QUIET;
+  assign no_carrier_next = quiet_next >= QUIET;
 
   // LOCKD SYNCHRONISER
-  logic lockd_meta, lockd_sync;
+  logic lockd_sync;
 
   always_ff @(negedge CK or posedge PD)
-    if (PD) {lockd_meta, lockd_sync} <= 2'b00;
-    else    {lockd_meta, lockd_sync} <= {LOCKD, lockd_meta};
+    if (PD) lockd_sync <= 1'b0;
+    else    lockd_sync <= LOCKD;
 
   // PAUSE SAMPLER
-  // REF is sampled on CK falling edges, a quarter carrier period from the locked REF edges.
-  // The sample taken while CLKOUT is high opens a pair and the next one closes it.
-  logic       last_sample;
+  // SENSE is registered once on CK falling edges, a quarter carrier period from the locked
+  // REF edges, and every decision below reads the registered samples only. A pair is the
+  // sample taken while CLKOUT is high and the next one, so it closes one CK cycle later,
+  // when CLKOUT is high again.
+  logic       sample, last_sample;
   logic       samples_equal, pair_closes, pair_valid;
-  logic [3:0] valid_pairs;
+  logic [2:0] valid_pairs;
 
-  assign samples_equal = REF == last_sample;
-  assign pair_closes   = ~CLKOUT;
+  always_ff @(negedge CK or posedge PD)
+    if (PD) {sample, last_sample} <= 2'b00;
+    else    {sample, last_sample} <= {SENSE, sample};
+
+  assign samples_equal = sample == last_sample;
+  assign pair_closes   = CLKOUT;
   assign pair_valid    = pair_closes & ~samples_equal;
 
   always_ff @(negedge CK or posedge PD)
-    if (PD) last_sample <= 1'b0;
-    else    last_sample <= REF;
-
-  always_ff @(negedge CK or posedge PD)
-    if (PD)                                     valid_pairs <= '0;
-    else if (ENABLE)                            valid_pairs <= '0;
-    else if (pair_closes && !pair_valid)        valid_pairs <= '0;
-    else if (pair_valid && valid_pairs != 4'(PAIRS_TO_ENABLE)) valid_pairs <= valid_pairs + 4'd1;
+    if (PD)                                 valid_pairs <= '0;
+    else if (ENABLE)                        valid_pairs <= '0;
+    else if (pair_closes && !pair_valid)    valid_pairs <= '0;
+    else if (pair_valid && valid_pairs != 3'(PAIRS_TO_ENABLE - 1)) valid_pairs <= valid_pairs + 3'd1;
 
   // ENABLE
   logic enable_next;
 
   always_comb
-    if (no_carrier)                   enable_next = 1'b0;
-    else if (!lockd_sync)             enable_next = 1'b1;
-    else if (ENABLE)                  enable_next = ~samples_equal;
-    else                              enable_next = pair_valid && valid_pairs == 4'(PAIRS_TO_ENABLE - 1);
+    if (no_carrier)       enable_next = 1'b0;
+    else if (!lockd_sync) enable_next = 1'b1;
+    else if (ENABLE)      enable_next = ~samples_equal;
+    else                  enable_next = pair_valid && valid_pairs == 3'(PAIRS_TO_ENABLE - 1);
 
   always_ff @(negedge CK or posedge PD)
     if (PD) ENABLE <= 1'b0;
     else    ENABLE <= enable_next;
 
   // RELOCK AND PARK
-  // RELOCK is a level: it holds the lock detector cleared from power-down, and again after a
-  // long freeze, until ENABLE rises, so LOCKD cannot rise on a frozen pump with no carrier.
-  logic [6:0] frozen_count;
+  // The freeze is counted in pair periods, which halves the counter. RELOCK is a level: it
+  // holds the lock detector cleared from power-down, and again after a long freeze, until
+  // ENABLE rises, so LOCKD cannot rise on a frozen pump with no carrier.
+  logic [5:0] frozen_count;
   logic       frozen_long;
 
-  assign frozen_long = frozen_count == 7'(FROZEN_CYCLES - 1);
+  assign frozen_long = frozen_count == 6'(FROZEN_PAIRS - 1) && pair_closes;
 
   always_ff @(negedge CK or posedge PD)
-    if (PD)           frozen_count <= '0;
-    else if (ENABLE)  frozen_count <= '0;
-    else if (!frozen_long) frozen_count <= frozen_count + 7'd1;
+    if (PD)                                 frozen_count <= '0;
+    else if (ENABLE)                        frozen_count <= '0;
+    else if (pair_closes && frozen_count != 6'(FROZEN_PAIRS - 1)) frozen_count <= frozen_count + 6'd1;
 
   always_ff @(negedge CK or posedge PD)
     if (PD)                RELOCK <= 1'b1;
     else if (enable_next)  RELOCK <= 1'b0;
     else if (frozen_long)  RELOCK <= 1'b1;
 
+  // PARK follows the no-carrier state, so it too ignores a lone REF edge.
   always_ff @(negedge CK or posedge PD)
-    if (PD) PARK <= 1'b0;
-    else    PARK <= frozen_long & no_carrier & ~ref_edge;
+    if (PD)               PARK <= 1'b0;
+    else if (!no_carrier_next) PARK <= 1'b0;
+    else if (frozen_long) PARK <= 1'b1;
 
 endmodule

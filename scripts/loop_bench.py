@@ -115,7 +115,7 @@ def logic_reset_deck(corner):
         "Vck ck 0 0",
         "Vref ref 0 0",
         "Vlockd lockd 0 0",
-        "Xdut.xcontrol vdd 0 ck lockd pd ref clkout dn enable err park relock up wh_control",
+        "Xdut.xcontrol vdd 0 ck lockd pd ref ref clkout dn enable err park relock up wh_control",
         ".control",
         "op",
         "set wr_vecnames",

@@ -4,9 +4,11 @@ module wh_control_tb;
 
   localparam real CK_HALF = 18.4366;   // 27.12 MHz
   localparam real REF_HALF = 36.8732;  // 13.56 MHz
+  localparam real RING_HALF = 35.7910; // 13.97 MHz tank ringing
   localparam real CARRIER_PERIOD = 2.0 * REF_HALF;
+  localparam real CK_PERIOD = 2.0 * CK_HALF;
 
-  logic CK = 1'b0, LOCKD = 1'b0, PD = 1'b0, REF = 1'b0;
+  logic CK = 1'b0, LOCKD = 1'b0, PD = 1'b0, REF = 1'b0, SENSE = 1'b0;
   wire  CLKOUT, DN, ENABLE, ERR, PARK, RELOCK, UP;
 
   wh_control dut (.*);
@@ -14,6 +16,7 @@ module wh_control_tb;
   int   failures = 0;
   int   unknown_outputs = 0;
   bit   carrier_on = 1'b0;
+  bit   sense_follows = 1'b1;          // SENSE is a copy of REF unless a case drives it
   real  ck_half = CK_HALF;
 
   always #(ck_half) CK = ~CK;
@@ -27,6 +30,8 @@ module wh_control_tb;
     end
   end
 
+  always @(REF) if (sense_follows) SENSE = REF;
+
   task automatic check(input bit condition, input string what);
     if (!condition) begin
       failures++;
@@ -35,11 +40,23 @@ module wh_control_tb;
   endtask
 
   // CHECKERS
-  realtime enable_fall = 0;
+  realtime enable_fall = 0, enable_rise = 0;
+  int      enable_rises = 0;
   always @(negedge ENABLE) enable_fall = $realtime;
+  always @(posedge ENABLE) begin
+    enable_rise = $realtime;
+    enable_rises++;
+  end
 
   int pump_while_frozen = 0;
   always @(posedge UP or posedge DN) if (!ENABLE) pump_while_frozen++;
+
+  realtime sense_toggle = 0;
+  logic    sense_level;
+  always @(SENSE) if (!sense_follows) sense_toggle = $realtime;
+
+  int pump_pulses = 0;
+  always @(posedge UP or posedge DN) pump_pulses++;
 
   // REF edges wait for a CK half cycle after the REF timer, so carrier_on changes between edges.
   task automatic wait_carrier_periods(input int periods);
@@ -53,8 +70,15 @@ module wh_control_tb;
     carrier_on = 1'b1;
   endtask
 
+  // Stops the carrier so that the next falling edge of REF, at the returned time, is missing.
+  task automatic stop_carrier_before_fall(output realtime first_missing);
+    wait (REF == 1'b1);
+    #(REF_HALF / 2);
+    carrier_on = 1'b0;
+    first_missing = $realtime + REF_HALF / 2;
+  endtask
+
   realtime pause_start, carrier_back;
-  int      clock_edges;
   realtime first_edge, last_edge;
 
   initial begin
@@ -96,13 +120,11 @@ module wh_control_tb;
     check(ENABLE, "ENABLE stays high on a locked carrier");
 
     // PAUSE
-    // REF is high; the next toggle would be its fall, the first missing edge.
-    wait (REF == 1'b1);
-    #(REF_HALF / 2);
-    carrier_on = 1'b0;
-    pause_start = $realtime + REF_HALF / 2;
-    #(3000 - REF_HALF / 2);
-    check(enable_fall > pause_start && enable_fall - pause_start < 40.0, "ENABLE falls within 40 ns of the pause");
+    // Two equal samples, then one register: ENABLE falls a CK period and a half after
+    // the first missing edge.
+    stop_carrier_before_fall(pause_start);
+    #(3000 - REF_HALF);
+    check(enable_fall > pause_start && enable_fall - pause_start < 60.0, "ENABLE falls within 60 ns of the pause");
     check(!RELOCK, "a 3 us pause does not raise RELOCK");
     carrier_on = 1'b1;
     carrier_back = $realtime;
@@ -110,20 +132,146 @@ module wh_control_tb;
     check(ENABLE, "ENABLE returns within 12 periods of the carrier");
     check(pump_while_frozen == 0, "no pumping while frozen");
 
-    // FIELD GONE FOR 50 US, BACK AT 90 DEGREES
+    // SENSE PHASE ACROSS THE CK FALLING EDGE
+    // REF stays locked while SENSE toggles at a set offset from every CK falling edge, then
+    // stops. Whichever side of the edge the sample lands, the samples alternate, so ENABLE
+    // rises after eight valid pairs and holds. It falls one register after the second equal
+    // sample: on the third CK falling edge after SENSE's last toggle, or the fourth when that
+    // toggle coincides with a falling edge.
+    begin : sweep
+      real     offsets[7];
+      realtime previous_fall, settled, delay;
+      offsets = '{-1.0, -0.2, -0.01, 0.0, 0.01, 0.2, 1.0};
+      foreach (offsets[index]) begin
+        sense_follows = 1'b0;
+        sense_level = SENSE;
+        @(negedge CK) previous_fall = $realtime;
+        for (int cycle = 0; cycle < 40; cycle++) begin
+          // The toggle is due one measured CK period plus the offset after this edge.
+          @(negedge CK);
+          sense_level = ~sense_level;
+          SENSE <= #($realtime - previous_fall + offsets[index]) sense_level;
+          previous_fall = $realtime;
+          if (cycle == 20) settled = $realtime;
+        end
+        #(2 * CK_PERIOD);
+        check(ENABLE && enable_fall < settled,
+              $sformatf("ENABLE rises and holds while SENSE toggles %.2f ns from CK falling", offsets[index]));
+        #(4 * CK_PERIOD);
+        delay = enable_fall - sense_toggle;
+        check(delay > 2 * CK_PERIOD - 0.005 && delay < 3 * CK_PERIOD + 0.005,
+              $sformatf("ENABLE falls %.2f ns after SENSE stops %.2f ns from CK falling", delay, offsets[index]));
+        sense_follows = 1'b1;
+        SENSE = REF;
+        wait_carrier_periods(12);
+        check(ENABLE, $sformatf("ENABLE returns after SENSE follows REF again (offset %.2f ns)", offsets[index]));
+      end
+    end
+
+    // PAUSE WITH IN-PHASE RINGING
+    // The tank rings on at 13.97 MHz after the envelope drops. SENSE's window follows the
+    // envelope, so it toggles twice more, and REF's fixed window six times. ENABLE falls on
+    // SENSE's samples and does not rise again before the carrier returns.
+    begin : ringing
+      int      rises_before;
+      realtime sense_last;
+      stop_carrier_before_fall(pause_start);
+      sense_follows = 1'b0;
+      #(REF_HALF / 2);
+      for (int edge_index = 0; edge_index < 6; edge_index++) begin
+        REF = ~REF;
+        if (edge_index < 2) begin
+          SENSE = REF;
+          sense_last = $realtime;
+        end
+        #(RING_HALF);
+      end
+      check(!ENABLE && enable_fall - sense_last > 2 * CK_PERIOD - 1.0 && enable_fall - sense_last < 3 * CK_PERIOD + 1.0,
+            $sformatf("ENABLE falls %.1f ns after SENSE's last ringing edge", enable_fall - sense_last));
+      rises_before = enable_rises;
+      #(3000 - 6 * RING_HALF);
+      check(enable_rises == rises_before, "no early ENABLE rise after ringing");
+      sense_follows = 1'b1;
+      SENSE = REF;
+      carrier_on = 1'b1;
+      wait_carrier_periods(12);
+      check(ENABLE, "ENABLE returns after a pause with ringing");
+    end
+
+    // BURSTS INSIDE A PAUSE
+    // Two bursts of at most five valid pairs, with equal samples between them, must not add
+    // up to the eight in a row that raise ENABLE.
+    begin : bursts
+      int rises_before;
+      stop_carrier_before_fall(pause_start);
+      #(500);
+      check(!ENABLE, "ENABLE low before the bursts");
+      rises_before = enable_rises;
+      repeat (2) begin
+        carrier_on = 1'b1;
+        wait_carrier_periods(5);
+        carrier_on = 1'b0;
+        #(12 * CK_PERIOD);
+      end
+      #(3000 - 500 - 2 * (5 * CARRIER_PERIOD + 12 * CK_PERIOD));
+      check(enable_rises == rises_before, "no early ENABLE rise on bursts inside a pause");
+      carrier_on = 1'b1;
+      wait_carrier_periods(12);
+      check(ENABLE, "ENABLE returns after a pause with bursts");
+      check(pump_while_frozen == 0, "no pumping while frozen");
+    end
+
+    // FIELD GONE FOR 50 US, A LONE REF EDGE, BACK AT 90 DEGREES
+    // One spurious REF pulse in a long absence is no carrier: ENABLE stays low, the pump
+    // stays off and VCTRL stays parked.
     wait (REF == 1'b1);
     #(REF_HALF / 2);
     carrier_on = 1'b0;
-    #(50000);
+    #(10000);
     check(!ENABLE && RELOCK && PARK, "a long absence raises RELOCK and PARK");
-    check(pump_while_frozen == 0, "no pumping during a long absence");
     LOCKD = 1'b0;                        // the lock detector is cleared by RELOCK
+    #(15000);
+    begin : lone_edge
+      int rises_before, pulses_before;
+      rises_before = enable_rises;
+      pulses_before = pump_pulses;
+      REF = ~REF;
+      #(20);
+      REF = ~REF;
+      #(2000);
+      check(enable_rises == rises_before && pump_pulses == pulses_before, "a lone REF edge enables no pumping");
+      check(PARK && RELOCK, "a lone REF edge keeps PARK and RELOCK");
+    end
+    #(23000);
+    check(pump_while_frozen == 0, "no pumping during a long absence");
     #(REF_HALF / 2);
     carrier_on = 1'b1;
     wait_carrier_periods(3);
     check(ENABLE && !PARK, "the carrier is tracked again after a long absence");
     #(3000);
     check(!RELOCK, "RELOCK falls once ENABLE is high");
+
+    // POWER-DOWN WHILE RUNNING
+    // PD comes at an arbitrary moment while tracking, and the field goes with it. Every
+    // register resets, and after PD no carrier means no pumping.
+    begin : power_down
+      int rises_before, pulses_before;
+      #(7.3);
+      PD = 1'b1;
+      carrier_on = 1'b0;
+      LOCKD = 1'b0;
+      #(200);
+      check(!UP && !DN && !CLKOUT && !ENABLE && RELOCK && !PARK, "every output reset while PD is high");
+      rises_before = enable_rises;
+      pulses_before = pump_pulses;
+      PD = 1'b0;
+      #(2000);
+      check(enable_rises == rises_before && pump_pulses == pulses_before && RELOCK && !PARK,
+            "no carrier after PD keeps the pump off");
+      start_carrier_aligned();
+      wait_carrier_periods(3);
+      check(ENABLE, "carrier after PD raises ENABLE with LOCKD low");
+    end
 
     // PHASE DETECTOR SENSE
     begin : sense
@@ -156,7 +304,7 @@ module wh_control_tb;
   end
 
   initial begin
-    #(200000);
+    #(400000);
     $display("FAIL: time-out");
     $display("failures = %0d", failures + 1);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -27,7 +27,7 @@ export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
 # CLOCK TREE
-# Small buffers in few clusters drive the 26 CK sinks, to keep the tree's switched
+# Small buffers in few clusters drive the 22 CK sinks, to keep the tree's switched
 # capacitance low at 27 MHz.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 export CTS_CLUSTER_SIZE = 30

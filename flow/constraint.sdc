@@ -9,7 +9,7 @@ create_clock -name CK  -period $ck_period  [get_ports CK]
 # REF is defined on its two flops' clock pins. On the port it would also reach the
 # sampler's logic, which the tree builder then buffers as clock nets.
 create_clock -name REF -period $ref_period \
-  [get_pins {UP$_DFF_PP0_/CLK ref_toggle$_DFF_PP0_/CLK}]
+  [get_pins {UP$_DFF_PN0_/CLK ref_toggle$_DFF_PP0_/CLK}]
 
 # CLKOUT is defined only once the tree is built, because a generated clock on the
 # divider's own Q pin stops the tree builder. Before that the DN flop is unclocked.
@@ -41,23 +41,27 @@ set_false_path -hold -from [get_ports {PD LOCKD}]
 # Outputs drive the pump, the lock detector and the VCO buffer, which capture
 # nothing on a clock, so they get no output delay.
 
-# REF is asynchronous to CK. The sampler reads REF directly a quarter carrier
-# period from its edges once locked, the REF toggle is synchronised in two flops,
-# and the PFD resets cross between REF, CK and CLKOUT. These crossings are bound
-# to a quarter CK period and have no hold check.
+# REF and SENSE are asynchronous to CK. SENSE is registered once on CK falling, the
+# REF toggle is synchronised in two flops, and the PFD resets cross between REF, CK and
+# CLKOUT. SENSE comes from the same carrier as REF, so it is timed against the REF
+# clock. These crossings are bound to a quarter CK period and have no hold check.
 set crossing [expr {$ck_period / 4.0}]
-set_input_delay 0 -clock REF [get_ports REF]
+set_input_delay 0 -clock REF [get_ports {REF SENSE}]
 set_max_delay $crossing -ignore_clock_latency -from [get_clocks REF] -to $ck_domain
 set_max_delay $crossing -ignore_clock_latency -from $ck_domain -to [get_clocks REF]
 set_false_path -hold -from [get_clocks REF] -to $ck_domain
 set_false_path -hold -from $ck_domain -to [get_clocks REF]
 
-# The PFD clears UP and DN when both are high. Cut the loop at the flops' reset
-# to Q arcs, so the clear is timed as recovery and removal at RESET_B.
-set pfd_flops [get_cells {UP$_DFF_PP0_ DN$_DFF_PP0_}]
+# PFD CLEAR
+# The clear is held by a C-element (a majority gate fed back on its C input) until both
+# flops read low, so its width needs no timing and no delay cells. Cut the C-element's
+# feedback arc and the flops' reset to Q arcs, which close the two loops, so that the
+# clear is timed only as recovery and removal at RESET_B.
+set pfd_flops [get_cells {UP$_DFF_PN0_ DN$_DFF_PN0_}]
+set_disable_timing -from C -to X [get_cells pfd_hold_gate]
 set_disable_timing -from RESET_B -to Q $pfd_flops
 
 # UP and DN have D tied high, so a clock edge can only raise them. A falling Q
 # launched by their clock is false, and its removal check would only add delay
-# gates to the reset loop, lengthening the PFD's reset pulse.
-set_false_path -from $pfd_flops -fall_through [get_pins {UP$_DFF_PP0_/Q DN$_DFF_PP0_/Q}]
+# gates to the reset loop.
+set_false_path -from $pfd_flops -fall_through [get_pins {UP$_DFF_PN0_/Q DN$_DFF_PN0_/Q}]

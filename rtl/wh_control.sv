@@ -14,8 +14,8 @@ module wh_control (
   output logic UP
 );
 
-  localparam int QUIET_CYCLES = 16;     // CK cycles without a REF edge that mean no carrier
-  localparam int EDGE_WINDOW = 4;       // CK cycles in which a second REF edge confirms the carrier
+  localparam int QUIET_PAIRS = 8;       // pair periods without a REF edge that mean no carrier
+  localparam int EDGE_WINDOW = 3;       // pair periods in which a second REF edge confirms the carrier
   localparam int PAIRS_TO_ENABLE = 8;
   localparam int FROZEN_PAIRS = 64;     // pair periods of ENABLE low before RELOCK, 127 or 128 CK cycles
 
@@ -49,6 +49,12 @@ module wh_control (
 
   assign ERR = UP ^ DN;
 
+  // PAIR PERIODS
+  // A pair is the sample taken while CLKOUT is high and the next one. Registered, it closes
+  // one CK cycle later, when CLKOUT is high again. The counts below advance once a pair.
+  logic pair_closes;
+  assign pair_closes = CLKOUT;
+
   // REF EDGE DETECTION
   // A toggle on REF crosses into the CK domain, so an edge is seen even when REF is
   // faster than the sampling and no edge is lost to a short pulse.
@@ -66,21 +72,22 @@ module wh_control (
   assign ref_edge = toggle_sync ^ toggle_seen;
 
   // NO-CARRIER COUNT
-  // Counts CK cycles since the last REF edge up to QUIET_CYCLES, which means no carrier.
-  // A lone edge after that only opens a window, and the carrier counts as back when a
-  // second edge follows within EDGE_WINDOW cycles, so one spurious edge never enables the pump.
-  localparam logic [4:0] QUIET = 5'(QUIET_CYCLES);
-  localparam logic [4:0] LONE_EDGE_END = 5'(QUIET_CYCLES + EDGE_WINDOW);
+  // Counts pair periods since the last REF edge, and QUIET_PAIRS of them (15 or 16 CK cycles)
+  // mean no carrier. A lone edge after that only opens a window of EDGE_WINDOW pair periods,
+  // and the carrier counts as back when a second edge falls inside it, so one spurious edge
+  // never enables the pump.
+  localparam logic [3:0] QUIET = 4'(QUIET_PAIRS);
+  localparam logic [3:0] LONE_EDGE_END = 4'(QUIET_PAIRS + EDGE_WINDOW);
 
-  logic [4:0] quiet_count;
-  logic [4:0] quiet_next;
+  logic [3:0] quiet_count, quiet_next;
   logic       no_carrier, no_carrier_next;
 
   always_comb
-    if (ref_edge)                        quiet_next = quiet_count == QUIET ? QUIET + 5'd1 : 5'd0;
+    if (ref_edge)                          quiet_next = quiet_count == QUIET ? QUIET + 4'd1 : 4'd0;
+    else if (!pair_closes)                 quiet_next = quiet_count;
     else if (quiet_count == LONE_EDGE_END) quiet_next = QUIET;
-    else if (quiet_count == QUIET)       quiet_next = QUIET;
-    else                                 quiet_next = quiet_count + 5'd1;
+    else if (quiet_count == QUIET)         quiet_next = QUIET;
+    else                                   quiet_next = quiet_count + 4'd1;
 
   always_ff @(negedge CK or posedge PD)
     if (PD) quiet_count <= QUIET;
@@ -98,11 +105,9 @@ module wh_control (
 
   // PAUSE SAMPLER
   // SENSE is registered once on CK falling edges, a quarter carrier period from the locked
-  // REF edges, and every decision below reads the registered samples only. A pair is the
-  // sample taken while CLKOUT is high and the next one, so it closes one CK cycle later,
-  // when CLKOUT is high again.
+  // REF edges, and every decision below reads the registered samples only.
   logic       sample, last_sample;
-  logic       samples_equal, pair_closes, pair_valid;
+  logic       samples_equal, pair_valid;
   logic [2:0] valid_pairs;
 
   always_ff @(negedge CK or posedge PD)
@@ -110,7 +115,6 @@ module wh_control (
     else    {sample, last_sample} <= {SENSE, sample};
 
   assign samples_equal = sample == last_sample;
-  assign pair_closes   = CLKOUT;
   assign pair_valid    = pair_closes & ~samples_equal;
 
   always_ff @(negedge CK or posedge PD)

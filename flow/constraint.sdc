@@ -33,7 +33,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # PD and LOCKD are asynchronous: PD releases every register at once and LOCKD goes
-# through its two-flop synchroniser. Bound their delay and skip the hold check.
+# through its synchroniser flop. Bound their delay and skip the hold check.
 set_input_delay 0 -clock CK [get_ports {PD LOCKD}]
 set_max_delay 10 -ignore_clock_latency -from [get_ports {PD LOCKD}]
 set_false_path -hold -from [get_ports {PD LOCKD}]
@@ -41,10 +41,10 @@ set_false_path -hold -from [get_ports {PD LOCKD}]
 # Outputs drive the pump, the lock detector and the VCO buffer, which capture
 # nothing on a clock, so they get no output delay.
 
-# REF and SENSE are asynchronous to CK. SENSE is registered once on CK falling, the
-# REF toggle is synchronised in two flops, and the PFD resets cross between REF, CK and
-# CLKOUT. SENSE comes from the same carrier as REF, so it is timed against the REF
-# clock. These crossings are bound to a quarter CK period and have no hold check.
+# REF and SENSE are asynchronous to CK. SENSE and the REF toggle are each registered
+# once on CK falling, and the PFD resets cross between REF, CK and CLKOUT. SENSE
+# comes from the same carrier as REF, so it is timed against the REF clock. These
+# crossings are bound to a quarter CK period and have no hold check.
 set crossing [expr {$ck_period / 4.0}]
 set_input_delay 0 -clock REF [get_ports {REF SENSE}]
 set_max_delay $crossing -ignore_clock_latency -from [get_clocks REF] -to $ck_domain

@@ -137,9 +137,9 @@ module wh_control (
     else    ENABLE <= enable_next;
 
   // RELOCK AND PARK
-  // The freeze is counted in pair periods, which halves the counter. RELOCK is a level: it
-  // holds the lock detector cleared from power-down, and again after a long freeze, until
-  // ENABLE rises, so LOCKD cannot rise on a frozen pump with no carrier.
+  // The freeze is counted in pair periods, one bit fewer than in CK cycles. RELOCK is a
+  // level: it holds the lock detector cleared from power-down, and again after a long
+  // freeze, until ENABLE rises, so LOCKD cannot rise on a frozen pump with no carrier.
   logic [5:0] frozen_count;
   logic       frozen_long;
 

@@ -74,6 +74,7 @@ Cup up 0 15f
 .control
 set num_threads=1
 save v(vdd) v(ref) v(clkout) v(up) v(dn) v(enable) v(xdut.pfd_reset_n)
++ v(xdut.xpfd_up_flop.a_543_47#) v(xdut.xpfd_down_flop.a_543_47#)
 
 * CALIBRATION
 * The first REF edge is placed 1 ns before CLKOUT's first rise.
@@ -110,11 +111,16 @@ let offsets[4] = 1n
 
 * Every clear from the fourth period on, once ENABLE is high: its width, both flip-flops
 * low at its end, and no UP or DN left high between the clear and the next edges.
+* A dfrtp_1 drops Q two gates after RESET_B, but its master latch (node a_543_47#, high
+* when reset) is pulled up through two series pfets while the clock is high, and a
+* master still set at the clear's end sets Q again. So the clear's end is judged on the
+* masters, and the margin is the time from the later master's reset to the clear's end.
 let width_min = 1
 let bad_clears = 0
 let refires = 0
 let offset_error = 0
 let clears = 0
+let margin_min = 1
 let width_max = 0
 let j = 3
 while j le 15
@@ -140,8 +146,23 @@ while j le 15
     let dn_end = vsup
     meas tran up_end find v(up) at=$&t_end
     meas tran dn_end find v(dn) at=$&t_end
-    if (up_end gt 0.2*vsup) or (dn_end gt 0.2*vsup)
+    let up_master_end = 0
+    let dn_master_end = 0
+    meas tran up_master_end find v(xdut.xpfd_up_flop.a_543_47#) at=$&t_end
+    meas tran dn_master_end find v(xdut.xpfd_down_flop.a_543_47#) at=$&t_end
+    if (up_end gt 0.2*vsup) or (dn_end gt 0.2*vsup) or (up_master_end lt 0.8*vsup) or (dn_master_end lt 0.8*vsup)
       let bad_clears = bad_clears + 1
+    end
+    let t_up_master = t_end
+    let t_dn_master = t_end
+    meas tran t_up_master when v(xdut.xpfd_up_flop.a_543_47#)=$&vh rise=1 from=$&t_start
+    meas tran t_dn_master when v(xdut.xpfd_down_flop.a_543_47#)=$&vh rise=1 from=$&t_start
+    let margin = t_end - t_up_master
+    if t_end - t_dn_master lt margin
+      let margin = t_end - t_dn_master
+    end
+    if margin lt margin_min
+      let margin_min = margin
     end
     let width = t_end - t_start
     let clears = clears + 1
@@ -172,10 +193,12 @@ if bad_clears gt 0
   let pfd_reset_min_ns = 0
 end
 let pfd_reset_max_ns = 1e9*width_max
+let pfd_master_margin_ns = 1e9*margin_min
 let ref_offset_error_ns = 1e9*offset_error
 echo "pfd_reset_min_ns = $&pfd_reset_min_ns"
 echo "pfd_refires = $&refires"
 echo "pfd_reset_max_ns = $&pfd_reset_max_ns"
+echo "pfd_master_margin_ns = $&pfd_master_margin_ns"
 echo "pfd_clears = $&clears"
 echo "pfd_bad_clears = $&bad_clears"
 echo "ref_offset_error_ns = $&ref_offset_error_ns"

@@ -9,7 +9,7 @@ create_clock -name CK  -period $ck_period  [get_ports CK]
 # REF is defined on its two flops' clock pins. On the port it would also reach the
 # sampler's logic, which the tree builder then buffers as clock nets.
 create_clock -name REF -period $ref_period \
-  [get_pins {UP$_DFF_PN0_/CLK ref_toggle$_DFF_PP0_/CLK}]
+  [get_pins {pfd_up_flop/CLK ref_toggle$_DFF_PP0_/CLK}]
 
 # CLKOUT is defined only once the tree is built, because a generated clock on the
 # divider's own Q pin stops the tree builder. Before that the DN flop is unclocked.
@@ -57,11 +57,11 @@ set_false_path -hold -from $ck_domain -to [get_clocks REF]
 # flops read low, so its width needs no timing and no delay cells. Cut the C-element's
 # feedback arc and the flops' reset to Q arcs, which close the two loops, so that the
 # clear is timed only as recovery and removal at RESET_B.
-set pfd_flops [get_cells {UP$_DFF_PN0_ DN$_DFF_PN0_}]
+set pfd_flops [get_cells {pfd_up_flop pfd_down_flop}]
 set_disable_timing -from C -to X [get_cells pfd_hold_gate]
 set_disable_timing -from RESET_B -to Q $pfd_flops
 
 # UP and DN have D tied high, so a clock edge can only raise them. A falling Q
 # launched by their clock is false, and its removal check would only add delay
 # gates to the reset loop.
-set_false_path -from $pfd_flops -fall_through [get_pins {UP$_DFF_PN0_/Q DN$_DFF_PN0_/Q}]
+set_false_path -from $pfd_flops -fall_through [get_pins {pfd_up_flop/Q pfd_down_flop/Q}]

@@ -27,17 +27,19 @@ module wh_control (
   // PHASE-FREQUENCY DETECTOR
   // The clear is held by a C-element until both flip-flops read low, so its width is set by
   // the slower flip-flop and not by the first to clear. A majority gate with its output fed
-  // back to one input is the C-element. It and the reset gate are kit cells in the gate
-  // netlist, because synthesis would break up the loop and the flow would time it away.
+  // back to one input is the C-element. The C-element, the reset gate and the two flip-flops
+  // are kit cells in the gate netlist, because synthesis would break up the loop and the
+  // flow would time it away, and the reset-width bench probes them by name.
   logic pfd_hold, pfd_reset_n;
 
 `ifdef SYNTHESIS
   sky130_fd_sc_hd__maj3_1  pfd_hold_gate  (.A(UP), .B(DN), .C(pfd_hold), .X(pfd_hold));
   sky130_fd_sc_hd__nor3b_1 pfd_reset_gate (.A(PD), .B(pfd_hold), .C_N(ENABLE), .Y(pfd_reset_n));
+  sky130_fd_sc_hd__dfrtp_1 pfd_up_flop    (.CLK(REF), .D(1'b1), .RESET_B(pfd_reset_n), .Q(UP));
+  sky130_fd_sc_hd__dfrtp_1 pfd_down_flop  (.CLK(CLKOUT), .D(1'b1), .RESET_B(pfd_reset_n), .Q(DN));
 `else
   assign pfd_hold    = (UP & DN) | (pfd_hold & (UP | DN));
   assign pfd_reset_n = ~(PD | pfd_hold | ~ENABLE);
-`endif
 
   always_ff @(posedge REF or negedge pfd_reset_n)
     if (!pfd_reset_n) UP <= 1'b0;
@@ -46,6 +48,7 @@ module wh_control (
   always_ff @(posedge CLKOUT or negedge pfd_reset_n)
     if (!pfd_reset_n) DN <= 1'b0;
     else              DN <= 1'b1;
+`endif
 
   assign ERR = UP ^ DN;
 

@@ -103,3 +103,95 @@ Second review of the plan
      - medium
      - The logic raises PARK once no carrier has been seen and ENABLE has been low for 128 CK cycles, and drops it on the next REF edge. The pump parks VCTRL as in power-down.
      - Logic bench checks PARK after a long absence and its release. The lock-time run after a long absence waits for the model.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit on transistors was read as at a design review, and its ss_cold misses were traced by simulation at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - RW1
+     - At ss_cold the bias isolation gate passed nbias (about 0.8 V) below its nfet's threshold with its pfet off, so the mirrors recovered over about 1 us after PD. The VCTRL search averaged inside that tail and set VCTRL 9 mV high, and the whole circuit ran 0.79% fast.
+     - high
+     - LVT isolation nfet (0.84/0.5). The search starts as the whole circuit does, from the operating point with PD low and the ring unbalanced.
+     - Row ``bias_settle`` at every corner; the hold rows at ss_cold.
+   * - RW2
+     - At ss_cold the PFD's clear ended when UP's flip-flop cleared, before DN's had, and DN fired again with no CLKOUT edge.
+     - high
+     - The clear is held by a C-element (a kit majority gate fed back on itself) until both flip-flops read low. The C-element, the reset gate and the two flip-flops are kit cells kept by name through synthesis and the flow.
+     - Rows ``pfd_refires`` and ``pfd_reset_width`` on the gate netlist at every corner; the hold rows at ss_cold.
+   * - RW3
+     - The bench's ringing started in antiphase with the carrier. With ringing in phase, 10% of a strong carrier toggles REF's fixed window for 120 to 1100 ns.
+     - high
+     - Ringing continues in phase in the hold bench, the model's testbench and their tests. The 100 mV ENABLE row binds at every corner. The envelope-following comparator SENSE is designed (see the note on pause sensing) but not built yet, and the logic already reads a SENSE input, tied to REF.
+     - Rows ``enable_delay_100mv`` and ``enable_ringing``. The ringing bench comes with SENSE and is on the pending list, with the strong-carrier cases.
+   * - RW4
+     - REF reached seven flip-flops through the sample comparison with no register between.
+     - medium
+     - SENSE is registered once on CK's falling edge, and every decision uses the registered samples.
+     - Logic bench cases that sweep SENSE across CK's falling edge.
+   * - RW5
+     - The model took limiter hysteresis and offset, the coupling time constant, pump leakage and park resistance as constants.
+     - medium
+     - The model bench measures limiter hysteresis and offset, pump leakage and the park path's resistance at each corner. The coupling time constant is still the design value, and the model's limiter delay absorbs the difference at the bench's amplitude.
+     - Model bench; row ``park_time`` at every corner.
+   * - RW6
+     - The window was 8.6 mV at ff_hot and REF's duty 43.5%, because the comparator needed 20 to 40 mV of overdrive.
+     - medium
+     - A balance resistor keeps the Schmitt's reference still, the comparator is repeated copies of its replica and rests near its trip.
+     - Rows ``hysteresis``, ``hysteresis_mismatch`` and ``limiter_startup``; ``ref_duty_pct`` printed by the hysteresis bench.
+
+Minor points of that review:
+
+- The start-up bench fed the limiter and the VCO from ideal current steps. It now takes them from ``wh_bias``.
+- The bias lines between blocks had no wire-load estimate. Each now has 20 fF in the top level.
+- CLKOUT came off the divider flip-flop that also clocks DN. A kit clock buffer now drives the CLKOUT port.
+- A single spurious REF edge during a long absence cleared the no-carrier state. A lone edge now only opens a window, and a second edge inside it is needed, as a logic bench case shows.
+- The park divider drew about 1.6 uA through power-down. See row ``park_time`` and the pump's comments for the divider as built.
+- Sizing comments that did not match the devices (the degeneration resistor, the park divider) now give measured values.
+
+Review of the strong-carrier change
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - PC1
+     - Between 15 and 40 mV a rectifier scaled for 1 V gives too small a window, and REF follows 500 ns ringing for about 340 ns.
+     - high
+     - The note on pause sensing asks for k between 0.3 and 0.4 from 12 mV to 1 V on the envelope path before any clipping.
+     - The ringing bench at 12 to 1000 mV comes with SENSE (pending). The 30 mV and 1 V cases with 500 ns ringing are recorded make targets.
+   * - PC2
+     - Seven long holds and six tracking runs exceed 200 CPU minutes.
+     - medium
+     - KLU and a carrier of delayed SIN sources in every transient, the two tracking runs side by side, a leaner logic.
+     - CI and CPU times in the README.
+   * - PC3
+     - Without PARK, leakage walks VCTRL to a rail during a long absence.
+     - medium
+     - PARK after a long absence, as built. The model takes the measured leakage and park resistance.
+     - Logic bench PARK case; the model's lock time after a long absence.
+   * - PC4
+     - A deep card reply stops SENSE and freezes the pump for each loaded phase.
+     - medium
+     - The note on pause sensing keeps the window near k times the unloaded amplitude through a dip.
+     - Card-reply case at 50% depth as a recorded make target (run on REF until SENSE is built).
+   * - PC5
+     - A window that follows the envelope inside REF's own Schmitt breaks the hysteresis row's reading.
+     - medium
+     - REF keeps its fixed window, and SENSE is a second comparator.
+     - Row ``hysteresis`` on REF.

@@ -16,7 +16,7 @@ Xckbuf ck_vco VSS VSS VDD VDD ck sky130_fd_sc_hd__clkbuf_4
 Xlock VDD VSS err relock PD ibld LOCKD wh_lock_detector
 
 * LOGIC
-Xcontrol VDD VSS ck LOCKD PD ref clkdiv dn ENABLE err park relock up wh_control
+Xcontrol VDD VSS ck LOCKD PD ref ref clkdiv dn ENABLE err park relock up wh_control
 
 * CLOCK OUTPUT
 * The divider's flip-flop also clocks the PFD's DN, so the microcontroller's clock load is kept

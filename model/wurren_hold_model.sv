@@ -68,7 +68,7 @@ module wurren_hold_model (
 
   // CONTROL LOGIC
   wh_control control (
-    .CK(ck), .LOCKD(LOCKD), .PD(PD), .REF(ref_clock), .CLKOUT(CLKOUT), .DN(dn),
+    .CK(ck), .LOCKD(LOCKD), .PD(PD), .REF(ref_clock), .SENSE(ref_clock), .CLKOUT(CLKOUT), .DN(dn),
     .ENABLE(ENABLE), .ERR(err), .PARK(park), .RELOCK(relock), .UP(up)
   );
 

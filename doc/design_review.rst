@@ -195,3 +195,38 @@ Review of the strong-carrier change
      - medium
      - REF keeps its fixed window, and SENSE is a second comparator.
      - Row ``hysteresis`` on REF.
+
+Review of the pause-sensing note
+--------------------------------
+
+The note on pause sensing was read against the specification by a reviewer who had no part in it, with hand calculations and a small model of the detector. The note was then fixed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - SC1
+     - A single follower or diode peak detector reads 0.18 A at 30 mV and 0.94 A at 1 V. Scaled for 1 V, the window at 50 mV is 5.7 to 7.5 mV against 5 mV of ringing, which then toggles SENSE for 147 to 284 ns with a 500 ns decay. Scaled for 50 mV, the threshold at 1 V lies beyond the clipped carrier.
+     - high
+     - The window is bound on the true amplitude, 0.25 A to 0.8 A. A is the larger of two detectors, one on the coupled input and one behind a gain of eight.
+     - The ringing bench at 30 and 50 mV at ss_cold and ff_hot (comes with SENSE).
+   * - SC2
+     - The offset budget sat on the comparator, whose offset shifts both thresholds together. What moves the ratio is the detector against its replica, and a 3 mV offset there at 20 mV lets the first ringing lobe add one SENSE edge.
+     - low
+     - The budget is on the detector, its replica and the two threshold halves.
+     - Ringing bench at 20 mV over mismatch (comes with SENSE).
+   * - SC3
+     - ``wh_sense`` had no PD input, no start-up state and no start-up bench.
+     - medium
+     - PD switches at the rails, the hold nodes discharged to their replica levels, and the block added to the start-up and bias settling benches.
+     - Start-up and bias settling benches (come with SENSE).
+   * - SC4
+     - The ringing bench named only ``wh_limiter``, so it would not have held the circuit under review.
+     - low
+     - The ringing bench, the start-up bench and the block table name ``wh_sense``, and SENSE is loaded by a flip-flop input and 20 fF.
+     - Ringing bench (comes with SENSE).

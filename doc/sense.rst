@@ -6,13 +6,15 @@ The pause sampler must see the carrier stop within a quarter period, at every am
 Design
 ------
 
-SENSE is a block of its own, ``wh_sense``, placed beside the limiter and fed from RFIN through its own MIM coupling capacitor, so that it sees the carrier before any stage clips. It has its own bias line from ``wh_bias``.
+SENSE is a block of its own, ``wh_sense``, placed beside the limiter and fed from RFIN through its own MIM coupling capacitor, so that it sees the carrier before any stage clips. It has its own bias line from ``wh_bias`` and its own PD input.
 
 - **Comparator.** A differential comparator compares the AC-coupled carrier against a threshold that its own output switches between +W/2 and -W/2 about the input's bias point. A gain stage of about two ahead of it keeps the ringing and the threshold below its clipping level up to 1 V, while the carrier itself may clip.
-- **Window.** W is the larger of a floor near REF's window (about 5 mV) and k A, with k between 0.3 and 0.4 at every corner and mismatch sample. At the floor, below about 15 mV, SENSE behaves as REF does. Ringing of 0.1 A then stays inside the window, and the carrier crosses it with a factor of two or more to spare.
-- **Envelope.** A peak detector on the coupled input, with a replica to cancel its own offset, gives A. It rises within two carrier periods and decays with a time constant of 1 to 3 us. The window therefore stays above the ringing through the start of a pause, and has fallen well below the carrier by the pause's end (3 us).
-- **Load modulation.** A card reply dips the envelope by up to about 60% for 590 ns at a time. The slow decay keeps the window near k times the unloaded amplitude through a dip, so the loaded carrier still crosses it.
-- **Budget.** Input-referred offset below 1 mV sigma, so that k holds at 20 mV. About 40 uA, within the 450 uA row. The extra load on RFIN stays below 0.5 pF, so the noise row (REF's Schmitt input) is not moved.
+- **Window.** W must lie between 0.25 A and 0.8 A of the true amplitude A at every corner and mismatch sample, from 12 mV to 1 V, and we aim at 0.3 A to 0.4 A. The lower bound keeps 0.1 A of ringing inside the window with margin, and the upper bound lets the carrier cross it with a factor of two to spare. Below about 15 mV a floor near REF's window (about 5 mV) takes over, and SENSE behaves as REF does.
+- **Envelope.** A single follower or diode peak detector reads only about 0.2 A at 30 mV and 0.9 A at 1 V, because it charges through an exponential device. A is therefore taken as the larger of two peak detectors, one on the coupled input and one behind a gain of eight of its own, whose reading is divided by eight. Each has a replica that takes out its offset at zero signal. The envelope rises within two carrier periods and decays with a time constant of 1 to 3 us, so the window stays above the ringing through the start of a pause and has fallen well below the carrier by the pause's end (3 us).
+- **Load modulation.** A card reply dips the envelope by up to about 60% for 590 ns at a time. The slow decay keeps the window near its unloaded value through a dip, so the loaded carrier still crosses it.
+- **Offset.** What moves the window's ratio is the mismatch between each detector and its replica and between the two threshold halves, not the comparator's own offset, which shifts both thresholds together. That mismatch must stay below about 0.5 mV sigma at the input, so that at 20 mV neither threshold comes within reach of the ringing's first lobe.
+- **Power-down.** PD turns every current off through switches at the rails, and discharges the detectors' hold nodes to their replica levels, so the block starts from a known state.
+- **Budget.** About 40 uA, within the 450 uA row. The extra load on RFIN stays below 0.5 pF, so the noise row (REF's Schmitt input) is not moved.
 
 Sampling
 --------
@@ -22,6 +24,7 @@ The logic registers SENSE once on CK's falling edge, and every decision of the s
 Checks
 ------
 
-- A limiter-only ringing bench at 12, 20, 30, 50, 100, 300 and 1000 mV, with 100 ns and 500 ns ringing decays, counts SENSE edges later than a quarter carrier period after the first missing edge. It runs at every corner in CI, and any case that still counts an edge is listed.
+- A ringing bench of ``wh_limiter`` and ``wh_sense`` on one carrier at 12, 20, 30, 50, 100, 300 and 1000 mV, with 100 ns and 500 ns ringing decays, counts SENSE edges later than a quarter carrier period after the first missing edge. SENSE is loaded by a flip-flop input and 20 fF. It runs at every corner in CI, and any case that still counts an edge is listed.
+- The start-up bench and the bias settling bench include ``wh_sense``.
 - The hold bench's 100 mV rows (``enable_delay_100mv``, ``enable_ringing``) bind ENABLE's fall and the absence of early rises on the whole circuit.
 - The 30 mV and 1 V whole-circuit cases with 500 ns ringing, the pause at a rising crossing and the card reply are recorded make targets.

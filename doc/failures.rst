@@ -42,6 +42,8 @@ Logic flow
 ----------
 
 - **Delay gates in the PFD reset loop.** The timer timed a falling Q of UP and DN launched by their clocks, which cannot happen with D tied high, and the flow added three delay cells to the clear path. That lengthened the reset pulse by about 1 ns at the fast corner. The SDC now cuts that arc, with its reason beside it.
+- **PFD clear ended with the first flip-flop.** A dfrtp_1 drops Q two gates after RESET_B falls, but with its clock high the master latch resets through two series pfets about 0.3 ns later at ss_cold. A clear that ends on the first Q to fall can leave a master set, which sets Q again with no clock edge. A C-element (a kit majority gate fed back on itself) now holds the clear until both outputs are low, 0.8 ns past the masters at ss_cold on the gate netlist.
+- **A keep attribute duplicated the reset gate.** Synthesis kept the named copy, which drove nothing, and reset the flip-flops from an unnamed copy. The C-element, the reset gate and the PFD flip-flops are now placed as kit cells by name, and Icarus runs a behavioural copy.
 - **Data nets buffered as clocks.** With REF defined on its port, the clock tree spread through the sampler's logic, and the flow placed 31 clock buffers on a 29-flop block. REF is now defined on the clock pins of its two flip-flops, and the port carries an input delay against it.
 
 Model
@@ -59,4 +61,6 @@ Whole circuit and benches
 - **Whole circuit and VCTRL search disagree at ss_cold.** The search ran the VCO alone after a PD pulse and found 1.1071 V for 27.12 MHz, and the whole circuit at that VCTRL ran 0.80% fast, so every ss_cold hold row missed. The cause was the bias isolation gate. It passes nbias (about 0.8 V) through a standard nfet whose Vgs sits below its 0.86 V threshold at ss_cold, with the pfet off, so every mirror recovered over about 1 us after a PD release and the search averaged inside that tail. The isolation nfet is now LVT (0.84/0.5), and the search starts as the whole circuit does, from the operating point with PD low and the ring unbalanced. The search then gives 1.0980 V, and the whole circuit's first run at that VCTRL reads 0.012% fast at ss_cold.
 - **Ringing started in antiphase.** The hold bench's ringing at the pause edge turned the carrier back at the first missing edge, so the sampler saw two equal samples at once and ENABLE fell early. A tank left undriven rings on in phase. The carrier is now built of delayed SIN sources whose ringing continues the carrier's phase at each edge, and a test runs the sources in ngspice against the reference waveform.
 - **Too few VCO edges in the coarse search.** A 0.3 us window holds only eight edges at 27 MHz, so every point read as stopped. The coarse runs now measure over 0.5 us and accept six edges.
+- **Two runs of one bench collide.** Two ``signoff sim`` runs of the same bench share one run folder. A second, concurrent run gets its own with ``--out``.
+- **Vectors of an earlier run read as empty.** A deck that measured after its second transient read the first run's plot. Levels are taken again after each run.
 - **Asynchronous resets never fired in the RTL bench.** A variable initialised to 1 at time zero gives no edge, so the flip-flops stayed unknown. PD now rises after time zero.

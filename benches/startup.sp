@@ -1,11 +1,18 @@
 Limiter and VCO start-up after power-down
 
-* PD falls at 1 us through a logic cell, and the bias line starts to sink with it.
+* PD falls at 1 us through a logic cell, to the bias block, the limiter and the VCO.
+* The bias block is fed 5 uA from VDD, and its limiter and VCO lines feed those blocks;
+* its pump and lock-detector lines end at VDD. It has a supply of its own, so that vdd
+* and vvco still measure the limiter and the VCO alone.
 .param tpd=1u
 vdd vdd 0 {vdd}
 vpdn pdn 0 pwl(0 0 {tpd} 0 {tpd+0.1n} {vdd})
 xpd pdn 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-ibl ibl 0 pwl(0 0 {tpd} 0 {tpd+0.1n} 5u)
+vbias vddb 0 {vdd}
+iref vddb ibias 5u
+xbias vddb 0 ibias pd ibcp ibld ibv ibl wh_bias
+vcp ibcp vddb 0
+vld ibld vddb 0
 bsrc src 0 v = {0.01*sin(2*pi*13.56e6*time)}
 rsrc src in 1k
 xlim vdd 0 in out pd ibl wh_limiter
@@ -15,10 +22,8 @@ cwire out 0 20f
 
 * VCO
 
-* SUPPLY AND INPUTS
+* SUPPLY
 vload vddl 0 {vdd}
-vpdv pdv 0 pwl(0 {vdd} {tpd} {vdd} {tpd+0.1n} 0)
-ibv ibv 0 pwl(0 0 {tpd} 0 {tpd+0.1n} 5u)
 
 * VCTRL at its lowest, through the loop filter resistance
 vctl vsrc 0 0
@@ -27,7 +32,7 @@ cctl vctrl 0 0.6p
 
 * DEVICE UNDER TEST AND CK LOAD
 vvco vddv 0 {vdd}
-xvco vddv 0 vctrl pdv ibv ck wh_vco
+xvco vddv 0 vctrl pd ibv ck wh_vco
 xloadv ck 0 0 vddl vddl ckb sky130_fd_sc_hd__clkbuf_4
 cwirev ck 0 20f
 
@@ -87,7 +92,10 @@ end
 echo "limiter_settle_us = $&settle_us"
 
 * VCO
-let tpdv = 1000.05n
+* Start-up is timed from PD's 50% fall at the blocks.
+let vmid = 0.5*vsup
+let tpdv = 1u
+meas tran tpdv when v(pd)=$&vmid fall=1
 
 * POWER-DOWN STATE
 let idd_pd = 0

@@ -1,9 +1,6 @@
 .subckt wh_charge_pump VDD VSS UP DN LOCKD PD PARK IBCP OUT
 
 * CONTROL DECODE
-Xpdi_p pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xpdi_n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 Xoff_p1 off1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Xoff_p2 offb PARK off1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Xoff_n1 offb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -58,7 +55,9 @@ Xpr2 IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 Xpr3 IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpr4 IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpr5 IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpr_off IBCP pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* No switch pulls IBCP to VDD during PD. The bias block's keeper draws about 40 nA from the
+* line instead, so the diodes hold it 0.3 to 0.4 V above its working level, where a pull-up
+* to VDD left it 1.2 to 1.35 V above, and its 2 pF of PMOS gates need not slew back from VDD.
 
 * NMOS REFERENCE
 * Unit NMOS is 2/8 um at 1 uA
@@ -110,22 +109,19 @@ Xbt2 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 Xcrep rep VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF absorbs the unbalanced current of a pulse
 
 * PARKING DIVIDER
-* 2 x 500 kohm, switched in only during PD or PARK. It costs 0.9 uA per volt of VDD
-* (1.8 uA at 1.8 V) while parked, and parks the filter with a 38 us time constant.
-Xpv_t dtop offb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrt1 dtop rt1 VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xrt4 rt3 rt4 VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xrt5 rt4 tap VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xrb1 tap rb1 VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xrb2 rb1 rb2 VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xrb3 rb2 rb3 VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xrb4 rb3 rb4 VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xrb5 rb4 dbot VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xpv_b dbot parking VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-Xpk_n OUT parking tap VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xpk_p OUT offb tap VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* OUT is the divider's tap, and its two switches sit at the rails, where they are fully on at
+* every corner (about 2 kohm of the park path at ss_cold). Each half is 151 kohm at tt
+* (138 to 162 kohm over the corners). Parked, the divider costs 3.3 uA per volt of VDD
+* (6.0 uA at 1.8 V) and holds VCTRL 7 to 11 mV below VDD/2 through 77 kohm (71 to 83).
+* With the filter's 50 kohm and 151 pF that is a 19 us time constant at tt, and VCTRL comes
+* within 20 mV of the park level from either rail in 64 us at tt and 75 us at ss_cold.
+* Not parking, both switches are off at a rail, and the path leaks under 0.01 nA onto
+* VCTRL at ff_hot.
+Xpv_t dtop offb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrt1 dtop rt1 VSS sky130_fd_pr__res_high_po_0p35 l=75
+Xrt2 rt1 OUT VSS sky130_fd_pr__res_high_po_0p35 l=75
+Xrb1 OUT rb1 VSS sky130_fd_pr__res_high_po_0p35 l=75
+Xrb2 rb1 dbot VSS sky130_fd_pr__res_high_po_0p35 l=75
+Xpv_b dbot parking VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends wh_charge_pump

@@ -35,6 +35,8 @@ Charge pump, loop filter, bias and lock detector
 - **Internal node shorted to a port.** The pump's node ``park`` was the same net as its port ``PARK``, because SPICE names are case-insensitive, and an inverter fought the driver. The node is now ``parking``.
 - **Precharge too weak at ss_cold.** A standard-Vt transmission gate between C_LD and its precharge level barely conducted at 1.62 V and -40 C, and lock was declared after 0.87 us. A long LVT PMOS is used instead.
 - **Power-down leakage from an LVT gate.** A short LVT device in the precharge path leaked up to 0.6 uA at ff_hot. LVT is kept on the long PMOS only.
+- **Bias lines slow after PD.** An LVT isolation nfet cured the ss_cold stall, but every line still took 0.11 to 0.22 us to settle, against 0.1 us. The mirror gates were grounded during PD and recharged by IBIAS's 5 uA alone, and the pump pulled its line to VDD during PD, so its 2 pF of gates had to slew back. The gates now stay on the input diode through PD, each copy is switched off at its drain, the pump's pull-up is gone, and a small keeper holds the pump line near its level during PD. Every line settles within 0.057 us.
+- **Park stalled and slow.** The park switches passed levels near VDD/2 and stalled VCTRL near 1.1 V at ss_cold. The divider measured 502 kohm per half at tt, and its quoted time constant left out the filter's 50 kohm, so parking took 170 to 259 us. VCTRL is now the divider's tap with its switches at the rails, at 2 x 151 kohm. It parks within 53 to 75 us and draws about 6 uA at 1.8 V while parked.
 - **Replica buffer did not track high at ss_cold.** The buffer that holds the idle pump node at VCTRL stopped following above 0.96 V. LVT PMOS loads keep it within 35 mV from 0.4 V to VDD - 0.4 V.
 - **UP/DN mismatch over 5% in sampling.** With 2/4 and 1/4 um units, 3 of 20 samples exceeded 5% at tt. Four times the unit area gives about 1.6% sigma.
 
@@ -58,7 +60,7 @@ Whole circuit and benches
 
 - **Frequency error from the time step.** The ring's frequency read 0.28% low with a 1 ns maximum step and 0.02% low with 0.2 ns, against 0.05 ns. The whole-circuit runs and the locked-VCTRL search share a 0.2 ns maximum step, so the error is the same in lock and in the pause.
 - **A PD pulse at the start of the hold run upset the limiter.** The Schmitt's window at its input is about 32 mV, and a 3 ns PD pulse left REF toggling for about 300 ns. Those edges enabled the PFD before the carrier arrived, and DN then pumped 4 uA off the loop filter for 0.7 us. The whole-circuit runs now start with PD low, the logic held in its reset state and REF held low by initial conditions. A first attempt left REF high, and the REF flip-flop then saw a rising clock at time zero with the same result. The same hazard exists in the product after a release of PD, where the limiter settles for about 1.7 us. It is on the pending list.
-- **Whole circuit and VCTRL search disagree at ss_cold.** The search ran the VCO alone after a PD pulse and found 1.1071 V for 27.12 MHz, and the whole circuit at that VCTRL ran 0.80% fast, so every ss_cold hold row missed. The cause was the bias isolation gate. It passes nbias (about 0.8 V) through a standard nfet whose Vgs sits below its 0.86 V threshold at ss_cold, with the pfet off, so every mirror recovered over about 1 us after a PD release and the search averaged inside that tail. The isolation nfet is now LVT (0.84/0.5), and the search starts as the whole circuit does, from the operating point with PD low and the ring unbalanced. The search then gives 1.0980 V, and the whole circuit's first run at that VCTRL reads 0.012% fast at ss_cold.
+- **Whole circuit and VCTRL search disagree at ss_cold.** The search ran the VCO alone after a PD pulse and found 1.1071 V for 27.12 MHz, and the whole circuit at that VCTRL ran 0.80% fast, so every ss_cold hold row missed. The cause was the bias isolation gate. It passes nbias (about 0.8 V) through a standard nfet whose Vgs sits below its 0.86 V threshold at ss_cold, with the pfet off, so every mirror recovered over about 1 us after a PD release and the search averaged inside that tail. The isolation nfet was made LVT (0.84/0.5), and the search now starts as the whole circuit does, from the operating point with PD low and the ring unbalanced. The search then gave 1.0980 V, and the whole circuit's first run at that VCTRL read 0.012% fast at ss_cold. The bias block was reworked after that (next section).
 - **Ringing started in antiphase.** The hold bench's ringing at the pause edge turned the carrier back at the first missing edge, so the sampler saw two equal samples at once and ENABLE fell early. A tank left undriven rings on in phase. The carrier is now built of delayed SIN sources whose ringing continues the carrier's phase at each edge, and a test runs the sources in ngspice against the reference waveform.
 - **Too few VCO edges in the coarse search.** A 0.3 us window holds only eight edges at 27 MHz, so every point read as stopped. The coarse runs now measure over 0.5 us and accept six edges.
 - **Two runs of one bench collide.** Two ``signoff sim`` runs of the same bench share one run folder. A second, concurrent run gets its own with ``--out``.

@@ -1,0 +1,152 @@
+SENSE edges in the tank's ringing after the carrier stops
+
+* CARRIER AND RINGING
+* The carrier starts at tstart and stops at the falling zero crossing tp after whole periods. The
+* second source cancels it from tp, and the third is the ringing that continues its fall. Every
+* source starts at zero phase, so none holds a level before its delay.
+.param amp=0.1 tau=100n
+.param fc=13.56e6 fr=13.97e6 tstart=20n periods=31
+.param tp={tstart + (periods + 0.5)/fc}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+ibl ibl 0 5u
+vcar src cut sin(0 {amp} {fc} {tstart})
+vcut cut ring sin(0 {amp} {fc} {tp})
+vring ring 0 sin(0 {-0.1*amp} {fr} {tp} {1/tau})
+rsrc src in 1k
+
+* LIMITER, SENSE AND THEIR LOADS
+xlim vdd 0 in ref pd ibl wh_limiter
+xrefload ref 0 0 vdd vdd refload sky130_fd_sc_hd__buf_2
+crefwire ref 0 20f
+xsense vdd 0 in sense pd ibl wh_sense
+xflop vdd sense vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtn_1
+csensewire sense 0 20f
+
+.control
+set num_threads=1
+option klu
+save v(in) v(sense) v(xsense.ina) v(xsense.thr) v(xsense.h1) v(xsense.hr1) v(xsense.h2) v(xsense.hr2f) i(vdd)
+
+let period = 1/13.56e6
+let worst = 0
+let missed = 0
+let failures = 0
+let worst_low = 99
+let worst_high = 0
+
+foreach mv 12 20 30 50 100 300 1000
+  foreach tns 100 500
+    let ampv = $mv*1e-3
+    let tauv = $tns*1e-9
+    alterparam amp = $&ampv
+    alterparam tau = $&tauv
+    reset
+    tran 0.5n 4.5u 0 0.5n
+    let vth = 0.5*v(vdd)[0]
+    let tp = 20n + 31.5*period
+    let tlate = tp + period/4
+    let tend = tp + 2u
+
+    * LATE EDGES
+    * Each edge after tlate is found in turn, and the search stops at the first that is missing.
+    let late = 0
+    let k = 1
+    while k le 200
+      let tx = -1
+      meas tran tx when v(sense)=$&vth cross=$&k from=$&tlate to=$&tend
+      if tx lt tlate
+        break
+      end
+      let late = late + 1
+      let k = k + 1
+    end
+    echo "late_edges_{$mv}mv_{$tns}ns = $&late"
+    if late gt worst
+      let worst = late
+    end
+
+    * STEADY CARRIER
+    * Twenty carrier periods before tp must give exactly twenty SENSE rises.
+    let tfirst = tp - 20*period
+    let rises = 0
+    let k = 1
+    while k le 40
+      let tx = -1
+      meas tran tx when v(sense)=$&vth rise=$&k from=$&tfirst to=$&tp
+      if tx lt tfirst
+        break
+      end
+      let rises = rises + 1
+      let k = k + 1
+    end
+    echo "carrier_rises_{$mv}mv_{$tns}ns = $&rises"
+    if rises ne 20
+      let missed = missed + 1
+    end
+
+    * WINDOW
+    * thr holds the lower trip point while SENSE is high and the upper one while it is low, so its
+    * level 3 ns before SENSE's last fall and last rise ahead of tp gives the window there, and the
+    * coupled input's swing over the last period gives the amplitude.
+    let tfall = -1
+    let trise = -1
+    meas tran tfall when v(sense)=$&vth fall=last from=$&tfirst to=$&tp
+    meas tran trise when v(sense)=$&vth rise=last from=$&tfirst to=$&tp
+    let ratio = -1
+    let window_mv = -1
+    if (tfall gt tfirst) and (trise gt tfirst)
+      let tfall = tfall - 3n
+      let trise = trise - 3n
+      let tstop = tp - period
+      let thr_low = 99
+      let thr_high = -99
+      let in_high = -99
+      let in_low = 99
+      meas tran thr_low find v(xsense.thr) at=$&tfall
+      meas tran thr_high find v(xsense.thr) at=$&trise
+      meas tran in_high max v(xsense.ina) from=$&tstop to=$&tp
+      meas tran in_low min v(xsense.ina) from=$&tstop to=$&tp
+      let ratio = 2*(thr_high - thr_low)/(in_high - in_low)
+      let window_mv = ratio*$mv
+    end
+    if ratio lt 0
+      let failures = failures + 1
+    end
+    echo "window_ratio_{$mv}mv_{$tns}ns = $&ratio"
+    echo "window_mv_{$mv}mv_{$tns}ns = $&window_mv"
+    if ratio lt worst_low
+      let worst_low = ratio
+    end
+    if ratio gt worst_high
+      let worst_high = ratio
+    end
+
+    * ENVELOPE
+    let env1 = -1
+    let env2 = -1
+    let ref1 = -1
+    let ref2 = -1
+    meas tran env1 find v(xsense.h1) at=$&tp
+    meas tran ref1 find v(xsense.hr1) at=$&tp
+    meas tran env2 find v(xsense.h2) at=$&tp
+    meas tran ref2 find v(xsense.hr2f) at=$&tp
+    let d1_mv = 1000*(env1 - ref1)
+    let d2_mv = 1000*(env2 - ref2)
+    echo "direct_reading_{$mv}mv_{$tns}ns = $&d1_mv"
+    echo "amplified_reading_{$mv}mv_{$tns}ns = $&d2_mv"
+
+    let idd = 0
+    meas tran idd avg i(vdd) from=$&tfirst to=$&tp
+    let idd_ua = -1e6*idd
+    echo "idd_carrier_ua_{$mv}mv_{$tns}ns = $&idd_ua"
+  end
+end
+
+echo "late_edges = $&worst"
+echo "missed_carrier = $&missed"
+echo "window_ratio_min = $&worst_low"
+echo "window_ratio_max = $&worst_high"
+echo "meas_failures = $&failures"
+.endc
+.end

@@ -1,0 +1,146 @@
+.subckt wh_sense VDD VSS IN SENSE PD IBL
+
+* POWER-DOWN
+xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xboff IBL pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* NMOS BIAS
+xbref nb IBL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA, a copy of the limiter's diode
+xbdn nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboffn nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* MID-RAIL REFERENCE
+* vb falls to VSS in power-down, and the input and threshold nodes are held there with it, so all
+* three rise together with matched time constants when PD is released.
+xvbsw vbt PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrvt vbt vb VSS sky130_fd_pr__res_high_po_0p35 l=324
+xrvb vb VSS VSS sky130_fd_pr__res_high_po_0p35 l=324
+xcvb vb VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* INPUT COUPLING
+* Cc into about 0.2 pF of gates passes 0.67 of the carrier and loads RFIN with about 0.13 pF.
+xcc IN ina sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrba vb ina VSS sky130_fd_pr__res_high_po_0p35 l=1530 ; 1.7 Mohm, 1 us with the node's 0.6 pF
+xpda ina PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* THRESHOLD NODE
+* thr sits at vb and steps by the detector readings through Cfb1 and Cfb2 on every SENSE edge.
+* Rb and Ct give the same 1 us as the input node, so the window decays slower than any ringing.
+xrbt vb thr VSS sky130_fd_pr__res_high_po_0p35 l=1500
+xct thr VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xpdt thr PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* DIRECT DETECTOR
+* Follower peak detector on the coupled input, released to its replica through Rrel (1.5 us).
+xf1 VDD ina h1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xk1 h1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.5 uA
+xch1 h1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xrr1 h1 hr1 VSS sky130_fd_pr__res_high_po_0p35 l=675
+xpdh1 h1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Replica of eight copies, so the charge that the window feedback and the release bring to it
+* moves it little. Its own hold capacitor takes the charge of each SENSE edge.
+xr1a VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr1b VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr1c VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr1d VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr1e VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr1f VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr1g VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr1h VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkr1a hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr1b hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr1c hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr1d hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr1e hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr1f hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr1g hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr1h hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xchr1 hr1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xpdr1 hr1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* GAIN OF EIGHT
+* Ci8/Cf8 from RFIN itself. Rf8 sets the DC at the amplifier's own trip and is three times the
+* reactance of Cf8 at the carrier.
+xci8 IN i8 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcf8 g8 i8 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xrf8 g8 i8 VSS sky130_fd_pr__res_high_po_0p35 l=1350
+xn8 g8 i8 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp8a g8 IBL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp8b g8 IBL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* AMPLIFIED DETECTOR
+xf2 VDD g8 h2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xk2 h2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xch2 h2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xrr2 h2 hr2 VSS sky130_fd_pr__res_high_po_0p35 l=1350
+xpdh2 h2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* The replica's gate is the amplifier's input, low-passed, which sits at the output's DC level.
+* Rdelta drops the replica's 4 uA, so the low level of f2 lies below the replica and gives the floor.
+xrlp i8 r8 VSS sky130_fd_pr__res_high_po_0p35 l=450
+xclp r8 VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xr2a VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2b VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2c VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2d VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2e VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2f VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2g VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2h VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrd hr2 hr2f VSS sky130_fd_pr__res_high_po_0p35 l=9 ; 46 mV at 4 uA
+xkr2a hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2b hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2c hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2d hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2e hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2f hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2g hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2h hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xchr2 hr2f VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xpdr2 hr2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WINDOW FEEDBACK
+* f1 and f2 sit at the replica levels while SENSE is high and at the hold nodes while it is low,
+* so thr drops by the window on SENSE's rise. The levels lie anywhere from 0.2 V to 1.3 V, so the
+* gates are LVT in both halves.
+xcfb1 f1 thr sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xt1hn h1 sbi f1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1hp h1 si f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1rn hr1 si f1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1rp hr1 sbi f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xcfb2 f2 thr sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xt2hn h2 sbi f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2hp h2 si f2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2rn hr2f si f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2rp hr2f sbi f2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMPARATOR
+* Rc between the load's halves holds o1 within about 0.25 V of its balance point, so the first stage
+* does not slew a full swing before the second trips.
+xca o1d ina tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb o1 thr tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xctla tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctlb tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcla o1d o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclc o1d o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclb o1 o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcld o1 o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc o1 o1d VSS sky130_fd_pr__res_high_po_0p35 l=45
+
+* Second stage at the load's density against half the tail current, so it rests at balance.
+xc2p o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2q o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2n o2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OUTPUT INVERTERS
+xi1n si o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi1p si o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi2n sbi si VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi2p sbi si VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xon SENSE sbi VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop SENSE sbi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends wh_sense

@@ -26,7 +26,7 @@ csensewire sense 0 20f
 .control
 set num_threads=1
 option klu
-save v(in) v(sense) v(xsense.ina) v(xsense.thr) v(xsense.h1) v(xsense.hr1) v(xsense.h2) v(xsense.hr2f) i(vdd)
+save v(in) v(sense) v(xsense.ina) v(xsense.thr) v(xsense.h1) v(xsense.hr1) v(xsense.h2) v(xsense.hr2) v(xsense.hr2f) i(vdd)
 
 let period = 1/13.56e6
 let worst = 0
@@ -135,6 +135,38 @@ foreach mv 12 20 30 50 100 300 1000
     let d2_mv = 1000*(env2 - ref2)
     echo "direct_reading_{$mv}mv_{$tns}ns = $&d1_mv"
     echo "amplified_reading_{$mv}mv_{$tns}ns = $&d2_mv"
+
+    * Rise over the first two carrier periods, and the time to 1/e in the pause, of the reading
+    * that sets most of the window there. The amplified reading is taken against the replica itself
+    * here, without the floor's offset.
+    let trise2 = 20n + 2*period
+    let early = -1
+    let early_ref = -1
+    let tp_ref = -1
+    let tdecay = -1
+    if $mv gt 200
+      meas tran early find v(xsense.h1) at=$&trise2
+      meas tran early_ref find v(xsense.hr1) at=$&trise2
+      let tp_ref = ref1
+      let target = ref1 + (env1 - ref1)/exp(1)
+      meas tran tdecay when v(xsense.h1)=$&target fall=1 from=$&tp
+      let rise_pct = 100*(early - early_ref)/(env1 - tp_ref)
+    else
+      meas tran early find v(xsense.h2) at=$&trise2
+      meas tran early_ref find v(xsense.hr2) at=$&trise2
+      meas tran tp_ref find v(xsense.hr2) at=$&tp
+      let target = tp_ref + (env2 - tp_ref)/exp(1)
+      meas tran tdecay when v(xsense.h2)=$&target fall=1 from=$&tp
+      let rise_pct = 100*(early - early_ref)/(env2 - tp_ref)
+    end
+    let decay_us = -1
+    if tdecay gt tp
+      let decay_us = 1e6*(tdecay - tp)
+    else
+      let failures = failures + 1
+    end
+    echo "envelope_rise_pct_{$mv}mv_{$tns}ns = $&rise_pct"
+    echo "envelope_decay_us_{$mv}mv_{$tns}ns = $&decay_us"
 
     let idd = 0
     meas tran idd avg i(vdd) from=$&tfirst to=$&tp

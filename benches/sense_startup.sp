@@ -20,7 +20,7 @@ csensewire sense 0 20f
 .control
 set num_threads=1
 option klu
-save v(sense) v(in) i(vdds)
+save v(vdd) v(sense) v(in) i(vdds)
 tran 0.5n 14u 0 0.5n
 let vth = 0.5*v(vdd)[0]
 let tpd = 1u
@@ -41,6 +41,7 @@ echo "sense_in_pd_v = $&sense_pd_max"
 
 * FIRST OF EIGHT GOOD CYCLES IN A ROW
 * A cycle is good when its period is within 5% of the carrier's and its duty within 30 to 70%.
+* The fall is searched from 2 ns after the rise, because meas can report the rise's own edge.
 let settle_us = 999
 let good = 0
 let first = 0
@@ -53,7 +54,8 @@ while k le 180
   let kn = k + 1
   meas tran tb when v(sense)=$&vth rise=$&kn from=$&tpd
   if (ta gt 0) and (tb gt ta)
-    meas tran tf when v(sense)=$&vth fall=1 from=$&ta
+    let tsearch = ta + 2n
+    meas tran tf when v(sense)=$&vth fall=1 from=$&tsearch
   end
   if (ta lt 0) or (tb lt 0) or (tf lt ta)
     break

@@ -118,8 +118,9 @@ xt2rn hr2f si f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xt2rp hr2f sbi f2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPARATOR
-* Rc between the load's halves holds o1 within about 0.25 V of its balance point, so the first stage
-* does not slew a full swing before the second trips.
+* Rc across the load's halves sets the first stage's gain near 20 and limits o1's swing, so o1 does
+* not slew rail to rail before the second stage trips. At 50 kohm the second stage's own offset left
+* SENSE's duty at 58% with a 12 mV carrier; 150 kohm gives 52%.
 xca o1d ina tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcb o1 thr tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xctla tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -128,12 +129,13 @@ xcla o1d o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xclc o1d o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclb o1 o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcld o1 o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrc o1 o1d VSS sky130_fd_pr__res_high_po_0p35 l=45
+xrc o1 o1d VSS sky130_fd_pr__res_high_po_0p35 l=135
 
 * Second stage at the load's density against half the tail current, so it rests at balance.
 xc2p o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc2q o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc2n o2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2off o2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; SENSE low in power-down
 
 * OUTPUT INVERTERS
 xi1n si o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -7,6 +7,10 @@ SENSE edges in the tank's ringing after the carrier stops
 .param amp=0.1 tau=100n
 .param fc=13.56e6 fr=13.97e6 tstart=20n periods=31
 .param tp={tstart + (periods + 0.5)/fc}
+
+* A non-zero only_mv runs that amplitude alone, for mismatch samples.
+.param only_mv=0
+vonly only 0 {only_mv}
 vdd vdd 0 {vdd}
 vpd pd 0 0
 ibl ibl 0 5u
@@ -26,7 +30,7 @@ csensewire sense 0 20f
 .control
 set num_threads=1
 option klu
-save v(in) v(sense) v(xsense.ina) v(xsense.thr) v(xsense.h1) v(xsense.hr1) v(xsense.h2) v(xsense.hr2) v(xsense.hr2f) i(vdd)
+save v(only) v(in) v(sense) v(xsense.ina) v(xsense.thr) v(xsense.h1) v(xsense.hr1) v(xsense.h2) v(xsense.hr2) v(xsense.hr2f) i(vdd)
 
 let period = 1/13.56e6
 let worst = 0
@@ -34,8 +38,14 @@ let missed = 0
 let failures = 0
 let worst_low = 99
 let worst_high = 0
+op
+let only_v = v(only)
+set only = "$&only_v"
 
 foreach mv 12 20 30 50 100 300 1000
+  if ($only gt 0) and ($only ne $mv)
+    continue
+  end
   foreach tns 100 500
     let ampv = $mv*1e-3
     let tauv = $tns*1e-9

@@ -10,6 +10,11 @@ xbref nb IBL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 
 xbdn nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboffn nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* FOLLOWER SUPPLY
+* The LVT followers leak about 0.2 uA at ff_hot with their gates at VSS, so their drains are opened
+* at VDD in power-down.
+xfsw vdf PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * MID-RAIL REFERENCE
 * vb falls to VSS in power-down, and the input and threshold nodes are held there with it, so all
 * three rise together with matched time constants when PD is released.
@@ -19,44 +24,46 @@ xrvb vb VSS VSS sky130_fd_pr__res_high_po_0p35 l=324
 xcvb vb VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * INPUT COUPLING
-* Cc into about 0.2 pF of gates passes 0.67 of the carrier and loads RFIN with about 0.13 pF.
-xcc IN ina sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrba vb ina VSS sky130_fd_pr__res_high_po_0p35 l=1530 ; 1.7 Mohm, 1 us with the node's 0.6 pF
+* Cc into about 0.3 pF of gates passes 0.64 of the carrier and loads RFIN with about 0.18 pF.
+xcc IN ina sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrba vb ina VSS sky130_fd_pr__res_high_po_0p35 l=1530 ; 1.7 Mohm, 1.4 us with the node's 0.8 pF
 xpda ina PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THRESHOLD NODE
 * thr sits at vb and steps by the detector readings through Cfb1 and Cfb2 on every SENSE edge.
-* Rb and Ct give the same 1 us as the input node, so the window decays slower than any ringing.
+* Rb and the node's 0.7 pF give about 1.2 us, so the trip point held through a pause relaxes
+* slower than any ringing decays.
 xrbt vb thr VSS sky130_fd_pr__res_high_po_0p35 l=1500
 xct thr VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 xpdt thr PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * DIRECT DETECTOR
-* Follower peak detector on the coupled input, released to its replica through Rrel (1.5 us).
-xf1 VDD ina h1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xk1 h1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.5 uA
+* Follower peak detector on the coupled input, released to its replica through Rrel. The follower
+* and its replica copies are 40 um2 each, because their mismatch goes straight into the window.
+xf1 vdf ina h1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xk1 h1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84 ; 0.5 uA, 13 um2 so that its mismatch moves the reading little
 xch1 h1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xrr1 h1 hr1 VSS sky130_fd_pr__res_high_po_0p35 l=675
 xpdh1 h1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Replica of eight copies, so the charge that the window feedback and the release bring to it
 * moves it little. Its own hold capacitor takes the charge of each SENSE edge.
-xr1a VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr1b VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr1c VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr1d VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr1e VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr1f VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr1g VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr1h VDD vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xkr1a hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr1b hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr1c hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr1d hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr1e hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr1f hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr1g hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr1h hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr1a vdf vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr1b vdf vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr1c vdf vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr1d vdf vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr1e vdf vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr1f vdf vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr1g vdf vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr1h vdf vb hr1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xkr1a hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr1b hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr1c hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr1d hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr1e hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr1f hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr1g hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr1h hr1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
 xchr1 hr1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xpdr1 hr1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -71,8 +78,8 @@ xp8a g8 IBL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 xp8b g8 IBL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * AMPLIFIED DETECTOR
-xf2 VDD g8 h2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xk2 h2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xf2 vdf g8 h2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xk2 h2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
 xch2 h2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrr2 h2 hr2 VSS sky130_fd_pr__res_high_po_0p35 l=1350
 xpdh2 h2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -81,23 +88,23 @@ xpdh2 h2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * Rdelta drops the replica's 4 uA, so the low level of f2 lies below the replica and gives the floor.
 xrlp i8 r8 VSS sky130_fd_pr__res_high_po_0p35 l=450
 xclp r8 VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xr2a VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr2b VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr2c VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr2d VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr2e VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr2f VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr2g VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr2h VDD r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrd hr2 hr2f VSS sky130_fd_pr__res_high_po_0p35 l=9 ; 46 mV at 4 uA
-xkr2a hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr2b hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr2c hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr2d hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr2e hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr2f hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr2g hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkr2h hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr2a vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2b vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2c vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2d vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2e vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2f vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2g vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2h vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrd hr2 hr2f VSS sky130_fd_pr__res_high_po_0p35 l=7 ; 36 mV at 4 uA, a floor near 5 mV at the input
+xkr2a hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr2b hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr2c hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr2d hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr2e hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr2f hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr2g hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xkr2h hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
 xchr2 hr2f VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xpdr2 hr2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -118,11 +125,13 @@ xt2rn hr2f si f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xt2rp hr2f sbi f2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPARATOR
+* The pair's offset moves both trip points against the ringing, which is centred on vb, so each
+* device is 32 um2. With 8 um2 devices two of five samples at ff_hot toggled on a 20 mV carrier's ringing.
 * Rc across the load's halves sets the first stage's gain near 20 and limits o1's swing, so o1 does
 * not slew rail to rail before the second stage trips. At 50 kohm the second stage's own offset left
 * SENSE's duty at 58% with a 12 mV carrier; 150 kohm gives 52%.
-xca o1d ina tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcb o1 thr tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xca o1d ina tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcb o1 thr tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xctla tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xctlb tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcla o1d o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

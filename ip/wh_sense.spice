@@ -26,7 +26,7 @@ xcvb vb VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * INPUT COUPLING
 * Cc into about 0.3 pF of gates passes 0.64 of the carrier and loads RFIN with about 0.18 pF.
 xcc IN ina sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrba vb ina VSS sky130_fd_pr__res_high_po_0p35 l=1530 ; 1.7 Mohm, 1.4 us with the node's 0.8 pF
+xrba vb ina VSS sky130_fd_pr__res_high_po_0p35 l=1260 ; 1.4 Mohm, 1.1 us with the node's 0.8 pF, as thr
 xpda ina PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THRESHOLD NODE

@@ -11,8 +11,8 @@ xbdn nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 xboffn nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * FOLLOWER SUPPLY
-* The LVT followers leak about 0.2 uA at ff_hot with their gates at VSS, so their drains are opened
-* at VDD in power-down.
+* The followers' drains open at VDD in power-down, so none of them conducts from the supply
+* whatever its gate does while the bias lines settle.
 xfsw vdf PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * MID-RAIL REFERENCE

@@ -8,16 +8,19 @@ SENSE edges in the tank's ringing after the carrier stops
 .param fc=13.56e6 fr=13.97e6 tstart=20n periods=31
 .param tp={tstart + (periods + 0.5)/fc}
 
-* A non-zero only_mv runs that amplitude alone, for mismatch samples.
-.param only_mv=0
-vonly only 0 {only_mv}
-vdd vdd 0 {vdd}
-vpd pd 0 0
-ibl ibl 0 5u
 vcar src cut sin(0 {amp} {fc} {tstart})
 vcut cut ring sin(0 {amp} {fc} {tp})
 vring ring 0 sin(0 {-0.1*amp} {fr} {tp} {1/tau})
 rsrc src in 1k
+
+* SUPPLY AND BIAS LINE
+vdd vdd 0 {vdd}
+vpd pd 0 0
+ibl ibl 0 5u
+
+* A non-zero only_mv runs that amplitude alone, for mismatch samples.
+.param only_mv=0
+vonly only 0 {only_mv}
 
 * LIMITER, SENSE AND THEIR LOADS
 xlim vdd 0 in ref pd ibl wh_limiter

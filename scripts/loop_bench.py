@@ -97,7 +97,8 @@ STEP, MAX_STEP = "0.5n", "0.2n"
 # KLU gives the same ring frequency as the sparse solver and is faster on these decks. It breaks
 # .noise, so only transient decks use it.
 TRANSIENT_OPTIONS = ["option klu"]
-SAVED = ["clkout", "enable", "lockd", "xdut.vctrl", "xdut.xfilter.c1", "xdut.ref", "xdut.up", "xdut.dn"]
+SAVED = ["clkout", "enable", "lockd", "xdut.vctrl", "xdut.xfilter.c1", "xdut.ref", "xdut.up", "xdut.dn", "xdut.err", "xdut.relock",
+         "xdut.park", "xdut.xlock.cld"]
 
 
 # LOGIC RESET STATE

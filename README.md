@@ -65,14 +65,16 @@ At tt and ff_hot the whole circuit locks to a 10 mV carrier, freezes within 66 n
 
 | Cell | File | Function |
 |---|---|---|
-| `wh_bias` | `ip/wh_bias.spice` | Mirrors IBIAS to the pump, lock detector, VCO floor and limiter |
-| `wh_limiter` | `ip/wh_limiter.spice` | 2 pF input coupling, two gain stages set by capacitor ratios, Schmitt whose window is a resistor and capacitor ratio |
-| `wh_charge_pump` | `ip/wh_charge_pump.spice` | 1 uA, plus 3 uA by auxiliary switches while LOCKD is low, current steering with a replica node held at VCTRL, park divider |
+| `wh_bias` | `ip/wh_bias.spice` | Mirrors IBIAS to the pump, lock detector, VCO floor and limiter. The mirror gates stay on the input diode through PD and each copy is switched off at its drain, so every line settles within 0.1 us of PD's release |
+| `wh_limiter` | `ip/wh_limiter.spice` | 2 pF input coupling, two gain stages set by capacitor ratios, Schmitt whose window is a resistor and capacitor ratio about a replica-held reference |
+| `wh_charge_pump` | `ip/wh_charge_pump.spice` | 1 uA, plus 3 uA by auxiliary switches while LOCKD is low, current steering with a replica node held at VCTRL, park divider tapped at VCTRL with its switches at the rails |
 | `wh_loop_filter` | `ip/wh_loop_filter.spice` | 50 kohm res_high_po, C1 = 151 pF and C2 = 0.6 pF cap_mim_m3_1 |
 | `wh_vco` | `ip/wh_vco.spice` | Degenerated V-I converter with a floor current, three differential current-steering stages, full-swing converter |
 | `wh_lock_detector` | `ip/wh_lock_detector.spice` | 1 pF integrated by ERR against a 0.1 uA discharge, Schmitt output |
-| `wh_control` | `rtl/wh_control.sv` | Divider, PFD, pause sampler, no-carrier count, RELOCK and PARK, synthesised to sky130_fd_sc_hd |
-| `wurren_hold` | `ip/wurren_hold.spice` | Top level with estimated wire loads |
+| `wh_control` | `rtl/wh_control.sv` | Divider, PFD whose clear a C-element holds until both flip-flops are low, SENSE sampler registered once on CK falling, no-carrier count, RELOCK and PARK, synthesised to sky130_fd_sc_hd |
+| `wurren_hold` | `ip/wurren_hold.spice` | Top level with estimated wire loads and a clock buffer on CLKOUT |
+
+The pause sampler reads the logic's SENSE input, which the top level ties to REF for now. The envelope-following comparator that is to drive it is described in `doc/sense.rst` and is not built yet.
 
 The Makefile synthesises `rtl/wh_control.sv` with Yosys and converts the gate netlist to a SPICE subcircuit of kit cells (`scripts/verilog_to_spice.py`), which every whole-circuit bench simulates at transistor level. The generated netlist is built, never committed.
 
@@ -91,16 +93,29 @@ make test     # the unit tests, then signoff run signoff/wurren_hold.toml whole
 
 | Bench | Kind | What it does |
 |---|---|---|
-| `hold` | command, `scripts/hold_bench.py` | Finds the VCTRL for 27.12 MHz with the VCO's real load, then runs the whole circuit from the locked loop-filter state with the carrier aligned to CLKOUT, 45 periods of carrier, the 3 us pause with 10% ringing at both edges, and 1 us after |
-| `tracking` | command, `scripts/tracking_bench.py` | Whole circuit from 20 mV above and below the locked VCTRL with LOCKD low, 3 us: supply current and the frequency error at the end |
-| `limiter_hysteresis` | deck | Two slow amplitude ramps, one from each output state |
-| `limiter_noise` | deck | `.noise` at the Schmitt input from 1 to 100 MHz, source included |
-| `startup` | deck | Limiter and VCO after PD falls |
+| `hold` | command, `benches/hold_bench.py` | The model's block runs (VCTRL for 27.12 MHz with the VCO's real load, pump, filter, lock detector, limiter window and delay), then the whole circuit from the locked loop-filter state with the carrier aligned to CLKOUT, 45 periods of carrier, the 3 us pause with 10% ringing in phase at both edges, and 1 us after, then the model from the same state |
+| `tracking` | command, `benches/tracking_bench.py` | Whole circuit from 20 mV above and below the locked VCTRL with LOCKD low, 3 us, the two runs side by side: supply current and the frequency error at the end |
+| `model` | command, `model/model_bench.py` | Block runs at the corner, then the real-number model's lock time (both orders of PD and field-on, and after a long absence) and the loop's phase margin at both pump currents |
+| `limiter_hysteresis` | deck | Two slow amplitude ramps, one from each output state, then REF's duty and delay at 10 mV |
+| `limiter_noise` | deck | `.noise` at the Schmitt input from 1 to 100 MHz, source included, with the poly resistors' share |
+| `startup` | deck | Limiter and VCO after PD falls, fed from `wh_bias` |
+| `bias_settle` | deck | Each bias line loaded by its real block after PD falls |
+| `park` | deck | VCTRL parked through the real loop filter from either rail |
 | `loop_filter` | deck | `.ac` of the filter with the VCO input and 0.3 pF of wiring |
+| `pfd_reset` | deck | The gate netlist alone, REF from 1 ns before to 1 ns after CLKOUT: shortest PFD clear and refires |
 | `logic` | command | Icarus testbench of `rtl/wh_control.sv` with its reset test |
-| `flow` | command, `scripts/flow_bench.py` | The logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5% derate |
+| `flow` | command, `benches/flow_bench.py` | The logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5% derate |
 
-Block characterisation decks used while designing are kept beside them: `benches/vco_tune.sp`, `benches/pump_dc.sp` and `benches/lock_detector.sp`.
+The carrier of every whole-circuit run is a chain of delayed SIN sources (`scripts/carrier.py`), and every transient uses KLU. Block characterisation decks used while designing are kept beside the benches: `benches/vco_tune.sp`, `benches/pump_dc.sp`, `benches/lock_detector.sp` and `benches/vco_step.sp`.
+
+### Runs outside CI
+
+`benches/crossings.toml` includes the sign-off configuration and adds the crossings of the operating ranges as corners, with the step check of the ring. These make targets write to `build/recorded/`, and `doc/recorded.rst` keeps their figures:
+
+```
+make -k recorded    # whole circuit: 30 mV and 1 V with 500 ns ringing, pause at a rising crossing, card reply
+make -k crossings   # each block's shortest benches at the crossings
+```
 
 ## Run times
 

@@ -19,6 +19,18 @@ Limiter
 - **Scratch decks without the sign-off start-up settings.** A deck run by hand without ``ngbehavior=hsa`` read a stage gain of 7 instead of 12 and a wrong trip point. Scratch decks now take the ``.spiceinit`` that ``signoff sim`` writes.
 - **ngspice control pitfalls.** Vectors belong to each analysis's plot, and ``<`` and ``>`` inside ``let`` are read as redirection. Results are carried in ``set`` variables and comparisons use ``lt`` and ``gt``.
 
+Pause sensing
+-------------
+
+- **Comparator slewing rail to rail.** The mirror-loaded first stage swung about 1.2 V at 2.5 uA a side, so SENSE changed 15 to 18 ns after the crossing, near the carrier's peaks. A resistor across the load's halves and a 10 uA tail limit the swing, and SENSE follows the crossing by 3 to 9 ns.
+- **Second-stage offset at low first-stage gain.** With 50 kohm across the load (a gain near 7), the second stage referred about 2 mV to the input, and SENSE's duty at 12 mV was 58%. 150 kohm gives 52%.
+- **Replica lifted by the window's charge.** The window capacitor was switched between the detector's hold node and a four-copy replica that can only source. At 1 V each edge's charge and the release current lifted the replica from 0.43 V to 0.67 V, and the window fell to 0.08 A. The replica is now eight copies with its own 2 pF.
+- **Offsets at 20 mV under mismatch.** Two of five ff_hot samples, with a window of 0.30 A, toggled on the first ringing lobe. The comparator's offset, 0.84 um2 bleed devices and the fast release after the first toggle were the causes. Larger pair, follower, replica and bleed devices and a larger coupling capacitor give a window of 0.42 to 0.56 A at 20 mV, with no late edge in five samples at each corner.
+- **SENSE floating in power-down.** The second stage's output floated with its sink off. A pfet now pulls it high, so SENSE is low in power-down.
+- **Slow start from mismatched bias time constants.** After PD the coupled input's bias lagged the threshold node's, the direct reading went negative, and SENSE took 7.9 us to toggle on 10 mV at tt. Matching the two time constants brought it to 6.2 us.
+- **Envelope decays too fast (open).** Each hold node's 0.5 uA follower bias discharges it at a fixed rate, so the envelope falls to 1/e in 0.11 to 0.62 us against the 1 to 3 us of the design note. It does not show in the ringing cases, because SENSE's threshold node relaxes with its own 1.1 us time constant while SENSE is still. A release that is slow and an attack that is fast within two periods need a different release path.
+- **Window read while SENSE switched.** The first ringing bench read the threshold node at the carrier's last peak, while the comparator was still switching, and printed windows near zero. It reads 3 ns before SENSE's last edges now.
+
 VCO
 ---
 

@@ -60,7 +60,7 @@ $(RECORDED)/reply50_%.txt: | logic
 # CROSSINGS
 # Each block's shortest bench at the crossings of the operating ranges.
 CROSSING_CORNERS = ss_hot ff_cold ff_hot_low ss_cold_passives_low ff_hot_passives_high
-CROSSING_BENCHES = limiter_hysteresis limiter_noise startup loop_filter bias_settle park pfd_reset vco_step
+CROSSING_BENCHES = limiter_hysteresis limiter_noise startup loop_filter bias_settle park pfd_reset vco_step ringing sense_startup
 
 crossings: $(foreach corner,$(CROSSING_CORNERS),$(RECORDED)/crossings_$(corner).txt)
 

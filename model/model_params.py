@@ -11,7 +11,7 @@ LOCK_CAPACITOR = 1e-12            # C_LD as drawn; the currents below are referr
 PARK_SPAN = 0.25                  # either side of mid-rail, for the park path's slope
 LIMITER_HYSTERESIS = 5e-3
 LIMITER_OFFSET = 0.0
-LIMITER_COUPLING_TAU = 100e-9     # first stage Rf1 Cf1
+LIMITER_COUPLING_TAU = 100e-9     # first stage Rf1 Cf1 as designed; measure() replaces it
 LIMITER_REPLICA_START = 50e-9
 MODEL_STEP = 0.1e-9
 
@@ -288,6 +288,55 @@ def limiter_deck(corner, amplitude, stop=0.9e-6):
     return "\n".join(lines) + "\n"
 
 
+# The model's comparator sees the carrier through one high-pass, whose time constant is that of
+# the limiter's first stage (Rf1 Cf1, with Cin and the pfet's coupling around it). The .ac run reads
+# the stage's output against the source and takes the low -3 dB frequency.
+def coupling_deck(corner):
+    lines = [corner.preamble("* Limiter input coupling for the model")]
+    lines += [
+        "Vpd pd 0 0",
+        "Iref vdd ibias 5u",
+        "Xbias vdd 0 ibias pd ibcp ibld ibv ibl wh_bias",
+        "Vcp ibcp vdd 0",
+        "Vld ibld vdd 0",
+        "Vvc ibv vdd 0",
+        "Vcarrier source 0 dc 0 ac 1",
+        "Rsource source rfin 1k",
+        "Xlimiter vdd 0 rfin ref pd ibl wh_limiter",
+        "Cwire ref 0 20f",
+        "Xload ref 0 0 vdd vdd load sky130_fd_sc_hd__buf_2",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "ac dec 50 10k 1g",
+        "let stage1 = abs(v(xlimiter.o1))",
+        "wrdata coupling.txt stage1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def coupling_tau(frequency, magnitude):
+    """1/(2 pi f) at the first frequency below the gain peak where the gain is 3 dB under it."""
+    if len(frequency) != len(magnitude) or len(frequency) < 3:
+        raise MeasureError("limiter coupling: no response to read")
+    peak = max(range(len(magnitude)), key=lambda index: magnitude[index])
+    target = magnitude[peak] / math.sqrt(2)
+    if peak == 0 or magnitude[0] >= target:
+        raise MeasureError("limiter coupling: the gain does not rise by 3 dB inside the sweep")
+    for index in range(peak, 0, -1):
+        low, high = magnitude[index - 1], magnitude[index]
+        if low < target <= high:
+            # interpolate on a log frequency axis
+            share = (target - low) / (high - low)
+            corner = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+            return 1.0 / (2 * math.pi * corner)
+    raise MeasureError("limiter coupling: no -3 dB point below the peak")
+
+
 def rising_edge_lag(edges, start=LIMITER_REPLICA_START, settle=0.5e-6):
     """Mean lag of rising edges behind the carrier's rising zero crossings."""
     lags = [(edge - start) % CARRIER_PERIOD for edge in edges if edge > settle]
@@ -357,7 +406,9 @@ def measure(corner):
 
     log = run_ngspice(hysteresis_deck(corner), corner.folder, "model_hysteresis", minutes=5)
     params.update(hysteresis_figures(echoed(log.read_text())))
-    params["limiter_coupling_tau"] = LIMITER_COUPLING_TAU
+    run_ngspice(coupling_deck(corner), corner.folder, "model_coupling", minutes=5)
+    waves = read_wrdata(corner.folder / "coupling.txt")
+    params["limiter_coupling_tau"] = coupling_tau(column(waves, "frequency"), column(waves, "stage1"))
 
     # The delay is what the model's comparator leaves of the measured lag, so the two agree at this amplitude.
     amplitude = corner.carrier_mv * 1e-3

@@ -356,3 +356,39 @@ def test_hysteresis_deck_takes_the_bench_body(tmp_path):
     assert ".param vdd=1.62" in lines and "vdd vdd 0 {vdd}" in lines
     with pytest.raises(MeasureError):
         model_params.hysteresis_deck(Corner, tmp_path / "missing.sp")
+
+
+def band_pass(tau_low, tau_high, gain=5.0):
+    """Magnitude of a first-order high-pass times a first-order low-pass, on a log grid."""
+    frequency = [10 ** (4 + step / 50) for step in range(251)]
+    magnitude = []
+    for hz in frequency:
+        low, high = 2 * math.pi * hz * tau_low, 2 * math.pi * hz * tau_high
+        magnitude.append(gain * low / math.hypot(1, low) / math.hypot(1, high))
+    return frequency, magnitude
+
+
+def test_coupling_tau_of_a_known_high_pass():
+    frequency, magnitude = band_pass(100e-9, 0.1e-9)
+    assert model_params.coupling_tau(frequency, magnitude) == pytest.approx(100e-9, rel=0.01)
+    frequency, magnitude = band_pass(200e-9, 0.1e-9)
+    assert model_params.coupling_tau(frequency, magnitude) == pytest.approx(200e-9, rel=0.01)
+
+
+def test_coupling_tau_reads_the_low_side_of_the_peak():
+    # a low-pass 3 dB point above the peak must not be taken for the coupling
+    frequency, magnitude = band_pass(1e-6, 1e-9)
+    assert model_params.coupling_tau(frequency, magnitude) == pytest.approx(1e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("change", ["flat", "short", "unequal"])
+def test_garbled_coupling_response_fails(change):
+    frequency, magnitude = band_pass(100e-9, 0.1e-9)
+    if change == "flat":
+        magnitude = [1.0] * len(frequency)
+    elif change == "short":
+        frequency, magnitude = frequency[:2], magnitude[:2]
+    else:
+        magnitude = magnitude[:-1]
+    with pytest.raises(MeasureError):
+        model_params.coupling_tau(frequency, magnitude)

@@ -54,7 +54,7 @@ Clk lockd 0 15f
 Cref ref 0 20f
 
 * LOGIC AND ITS LOADS
-* SENSE is tied to REF as in the top level.
+* SENSE is tied to REF here, since the PFD under test reads REF alone.
 Xdut vdd 0 ck lockd pd ref ref clkout dn enable err park relock up wh_control
 Xlclkout clkout 0 0 vdd vdd clkout_load sky130_fd_sc_hd__buf_2
 Xldn dn 0 0 vdd vdd dn_load sky130_fd_sc_hd__buf_2

@@ -34,7 +34,7 @@ First review of the plan
      - With the field gone longer than a pause, LOCKD stayed high and the loop never tracked again.
      - high
      - ENABLE low for 128 CK cycles raises RELOCK. REF quiet for 16 CK cycles holds the PFD whatever LOCKD is.
-     - Logic bench: field off for 50 us, then back at 90 degrees. The model's lock time after field-off is not built yet.
+     - Logic bench: field off for 50 us, then back at 90 degrees. Model bench case ``field_return``: lock time after 200 us without the field.
    * - DR5
      - Hysteresis set by plain inverter gain spread 2.9:1 over corners against a 2.33:1 window.
      - high
@@ -87,7 +87,7 @@ Second review of the plan
      - PD falls with no field. The frozen pump gives ERR = 0, so LOCKD rises after about 5 us with no carrier, and a single RELOCK pulse only delays that.
      - high
      - RELOCK is a level. It is high from PD reset, and again after 128 frozen cycles, until ENABLE rises.
-     - Logic bench checks RELOCK high after reset with no carrier, and its fall once ENABLE rises. The model run with the field 20 us after PD is not built yet.
+     - Logic bench checks RELOCK high after reset with no carrier, and its fall once ENABLE rises. Model bench case ``field_late``: lock time with the field 20 us after PD.
    * - SR2
      - With UP and DN unconnected every transistor row still passes, because the hold run starts at the locked VCTRL.
      - high
@@ -131,8 +131,8 @@ The first whole circuit on transistors was read as at a design review, and its s
    * - RW3
      - The bench's ringing started in antiphase with the carrier. With ringing in phase, 10% of a strong carrier toggles REF's fixed window for 120 to 1100 ns.
      - high
-     - Ringing continues in phase in the hold bench, the model's testbench and their tests. The 100 mV ENABLE row binds at every corner. The envelope-following comparator SENSE is designed (see the note on pause sensing) but not built yet, and the logic already reads a SENSE input, tied to REF.
-     - Rows ``enable_delay_100mv`` and ``enable_ringing``. The ringing bench comes with SENSE and is on the pending list, with the strong-carrier cases.
+     - Ringing continues in phase in the hold bench, the model's testbench and their tests. The 100 mV ENABLE row binds at every corner. The envelope-following comparator ``wh_sense`` (see the note on pause sensing) drives the logic's SENSE input, and REF keeps its fixed window for the PFD.
+     - Rows ``enable_delay_100mv`` and ``enable_ringing`` on the whole circuit, rows ``ringing_edges`` and ``ringing_edges_mismatch`` on the limiter and SENSE, at every corner. The 30 mV and 1 V cases with 500 ns ringing are recorded runs.
    * - RW4
      - REF reached seven flip-flops through the sample comparison with no register between.
      - medium
@@ -141,7 +141,7 @@ The first whole circuit on transistors was read as at a design review, and its s
    * - RW5
      - The model took limiter hysteresis and offset, the coupling time constant, pump leakage and park resistance as constants.
      - medium
-     - The model bench measures limiter hysteresis and offset, pump leakage and the park path's resistance at each corner. The coupling time constant is still the design value, and the model's limiter delay absorbs the difference at the bench's amplitude.
+     - The model bench measures limiter hysteresis and offset, the coupling time constant (an ``.ac`` run of the limiter's first stage), pump leakage and the park path's resistance at each corner, with the VCO curve and gain from the corrected search.
      - Model bench; row ``park_time`` at every corner.
    * - RW6
      - The window was 8.6 mV at ff_hot and REF's duty 43.5%, because the comparator needed 20 to 40 mV of overdrive.
@@ -174,7 +174,7 @@ Review of the strong-carrier change
      - Between 15 and 40 mV a rectifier scaled for 1 V gives too small a window, and REF follows 500 ns ringing for about 340 ns.
      - high
      - The note on pause sensing asks for k between 0.3 and 0.4 from 12 mV to 1 V on the envelope path before any clipping.
-     - The ringing bench at 12 to 1000 mV comes with SENSE (pending). The 30 mV and 1 V cases with 500 ns ringing are recorded make targets.
+     - Row ``ringing_edges`` at 12 to 1000 mV with 100 ns and 500 ns decays at every corner. The 30 mV and 1 V whole-circuit cases with 500 ns ringing are recorded runs.
    * - PC2
      - Seven long holds and six tracking runs exceed 200 CPU minutes.
      - medium
@@ -189,7 +189,7 @@ Review of the strong-carrier change
      - A deep card reply stops SENSE and freezes the pump for each loaded phase.
      - medium
      - The note on pause sensing keeps the window near k times the unloaded amplitude through a dip.
-     - Card-reply case at 50% depth as a recorded make target (run on REF until SENSE is built).
+     - Card-reply cases at 50% depth, 10 mV and 100 mV, as recorded runs of the whole circuit.
    * - PC5
      - A window that follows the envelope inside REF's own Schmitt breaks the hysteresis row's reading.
      - medium
@@ -214,19 +214,19 @@ The note on pause sensing was read against the specification by a reviewer who h
      - A single follower or diode peak detector reads 0.18 A at 30 mV and 0.94 A at 1 V. Scaled for 1 V, the window at 50 mV is 5.7 to 7.5 mV against 5 mV of ringing, which then toggles SENSE for 147 to 284 ns with a 500 ns decay. Scaled for 50 mV, the threshold at 1 V lies beyond the clipped carrier.
      - high
      - The window is bound on the true amplitude, 0.25 A to 0.8 A. A is the larger of two detectors, one on the coupled input and one behind a gain of eight.
-     - The ringing bench at 30 and 50 mV at ss_cold and ff_hot (comes with SENSE).
+     - Row ``ringing_edges`` at 30 and 50 mV (and the other amplitudes) at every corner and at the crossings.
    * - SC2
      - The offset budget sat on the comparator, whose offset shifts both thresholds together. What moves the ratio is the detector against its replica, and a 3 mV offset there at 20 mV lets the first ringing lobe add one SENSE edge.
      - low
      - The budget is on the detector, its replica and the two threshold halves.
-     - Ringing bench at 20 mV over mismatch (comes with SENSE).
+     - Row ``ringing_edges_mismatch``: the ringing bench at 20 mV over five mismatch samples at tt.
    * - SC3
      - ``wh_sense`` had no PD input, no start-up state and no start-up bench.
      - medium
      - PD switches at the rails, the hold nodes discharged to their replica levels, and the block added to the start-up and bias settling benches.
-     - Start-up and bias settling benches (come with SENSE).
+     - Rows ``sense_startup`` and ``bias_settle`` at every corner.
    * - SC4
      - The ringing bench named only ``wh_limiter``, so it would not have held the circuit under review.
      - low
      - The ringing bench, the start-up bench and the block table name ``wh_sense``, and SENSE is loaded by a flip-flop input and 20 fF.
-     - Ringing bench (comes with SENSE).
+     - Row ``ringing_edges``; ``wh_sense`` is in the cell lists of the ringing, start-up and whole-circuit benches.

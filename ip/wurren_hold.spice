@@ -7,6 +7,9 @@ Xbias VDD VSS IBIAS PD ibcp ibld ibv ibl wh_bias
 
 * CARRIER PATH
 Xlimiter VDD VSS RFIN ref PD ibl wh_limiter
+* SENSE's window follows the carrier's envelope, so ringing after the carrier stops does not
+* toggle it at any amplitude. It mirrors the limiter's bias diode on ibl.
+Xsense VDD VSS RFIN sense PD ibl wh_sense
 
 * LOOP
 Xpump VDD VSS up dn LOCKD PD park ibcp vctrl wh_charge_pump
@@ -16,7 +19,8 @@ Xckbuf ck_vco VSS VSS VDD VDD ck sky130_fd_sc_hd__clkbuf_4
 Xlock VDD VSS err relock PD ibld LOCKD wh_lock_detector
 
 * LOGIC
-Xcontrol VDD VSS ck LOCKD PD ref ref clkdiv dn ENABLE err park relock up wh_control
+* REF clocks the PFD and restarts the no-carrier count; SENSE feeds the pause sampler.
+Xcontrol VDD VSS ck LOCKD PD ref sense clkdiv dn ENABLE err park relock up wh_control
 
 * CLOCK OUTPUT
 * The divider's flip-flop also clocks the PFD's DN, so the microcontroller's clock load is kept
@@ -27,6 +31,7 @@ Xclkout clkdiv VSS VSS VDD VDD CLKOUT sky130_fd_sc_hd__clkbuf_2
 * Estimates for a compact core: about 0.2 fF/um of metal 2 or 3.
 Cw_vctrl vctrl VSS 0.1p
 Cw_ref ref VSS 20f
+Cw_sense sense VSS 20f
 Cw_ck_vco ck_vco VSS 20f
 Cw_ck ck VSS 40f
 Cw_up up VSS 10f

@@ -98,7 +98,7 @@ STEP, MAX_STEP = "0.5n", "0.2n"
 # .noise, so only transient decks use it.
 TRANSIENT_OPTIONS = ["option klu"]
 SAVED = ["clkout", "enable", "lockd", "xdut.vctrl", "xdut.xfilter.c1", "xdut.ref", "xdut.up", "xdut.dn", "xdut.err", "xdut.relock",
-         "xdut.park", "xdut.xlock.cld"]
+         "xdut.park", "xdut.xlock.cld", "xdut.sense"]
 
 
 # LOGIC RESET STATE

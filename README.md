@@ -1,17 +1,17 @@
 # WURREN-HOLD
 
-WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcontroller with an ISO/IEC 14443 Type A contactless interface. It recovers the reader's carrier clock with no crystal and no local reference, and keeps it within 0.6% through the 3 us pauses of 100% ASK. It is a charge-pump PLL whose VCO runs at 27.12 MHz and is halved for the output. The VCO's falling edges sample the limited carrier a quarter period away from the locked reference edges, so a missing carrier edge is seen within a quarter period. Two equal samples in a row drop ENABLE, which holds the phase-frequency detector in reset and freezes the pump, and eight valid sample pairs in a row raise it again.
+WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcontroller with an ISO/IEC 14443 Type A contactless interface. It recovers the reader's carrier clock with no crystal and no local reference, and keeps it within 0.6% through the 3 us pauses of 100% ASK. It is a charge-pump PLL whose VCO runs at 27.12 MHz and is halved for the output. The VCO's falling edges sample the carrier a quarter period away from the locked reference edges, through a comparator (SENSE) whose window follows the carrier's envelope, so a missing carrier edge is seen within a quarter period and the tank's ringing after the carrier stops is not taken for carrier. Two equal samples in a row drop ENABLE, which holds the phase-frequency detector in reset and freezes the pump, and eight valid sample pairs in a row raise it again.
 
 ```
- RFIN ─1k─┤Cin├─▶ wh_limiter ──REF──▶┌────────── wh_control (sky130_fd_sc_hd) ──────────┐
-                                     │ PFD, held in reset while ENABLE=0 ─▶ UP, DN, ERR  │
-          ┌──────── CK 27.12 MHz ───▶│ divide by 2 ─▶ CLKOUT                             │─▶ CLKOUT, ENABLE
-          │                          │ sampler on CK falling, no-carrier count ─▶ ENABLE │
-          │                          │ RELOCK and PARK after a long freeze               │
-          │                          └─────┬──────UP,DN,PARK─────┬──ERR, RELOCK──────────┘
-          │                                ▼                     ▼
+ RFIN ─1k─┬─▶ wh_limiter ──REF────▶┌────────── wh_control (sky130_fd_sc_hd) ───────────┐
+          └─▶ wh_sense ────SENSE──▶│ PFD on REF, held in reset while ENABLE=0 ─▶ UP, DN│
+          ┌──────── CK 27.12 MHz ─▶│ divide by 2 ─▶ CLKOUT                             │─▶ CLKOUT, ENABLE
+          │                        │ SENSE sampled on CK falling, no-carrier count     │
+          │                        │ RELOCK and PARK after a long freeze               │
+          │                        └─────┬──────UP,DN,PARK─────┬──ERR, RELOCK──────────┘
+          │                              ▼                     ▼
         wh_vco ◀─ VCTRL ─ wh_loop_filter ◀─ wh_charge_pump    wh_lock_detector ─▶ LOCKD
-  IBIAS ─▶ wh_bias ─▶ pump, lock detector, VCO floor, limiter       PD ─▶ every block
+  IBIAS ─▶ wh_bias ─▶ pump, lock detector, VCO floor, limiter and SENSE    PD ─▶ every block
 ```
 
 ## Results
@@ -67,14 +67,13 @@ At tt and ff_hot the whole circuit locks to a 10 mV carrier, freezes within 66 n
 |---|---|---|
 | `wh_bias` | `ip/wh_bias.spice` | Mirrors IBIAS to the pump, lock detector, VCO floor and limiter. The mirror gates stay on the input diode through PD and each copy is switched off at its drain, so every line settles within 0.1 us of PD's release |
 | `wh_limiter` | `ip/wh_limiter.spice` | 2 pF input coupling, two gain stages set by capacitor ratios, Schmitt whose window is a resistor and capacitor ratio about a replica-held reference |
+| `wh_sense` | `ip/wh_sense.spice` | Pause comparator on the unclipped carrier: a window switched by its own output, set by the larger of two follower peak detectors (one behind a gain of eight), each against its replica, with a floor near 5 mV; see `doc/sense.rst` |
 | `wh_charge_pump` | `ip/wh_charge_pump.spice` | 1 uA, plus 3 uA by auxiliary switches while LOCKD is low, current steering with a replica node held at VCTRL, park divider tapped at VCTRL with its switches at the rails |
 | `wh_loop_filter` | `ip/wh_loop_filter.spice` | 50 kohm res_high_po, C1 = 151 pF and C2 = 0.6 pF cap_mim_m3_1 |
 | `wh_vco` | `ip/wh_vco.spice` | Degenerated V-I converter with a floor current, three differential current-steering stages, full-swing converter |
 | `wh_lock_detector` | `ip/wh_lock_detector.spice` | 1 pF integrated by ERR against a 0.1 uA discharge, Schmitt output |
 | `wh_control` | `rtl/wh_control.sv` | Divider, PFD whose clear a C-element holds until both flip-flops are low, SENSE sampler registered once on CK falling, no-carrier count, RELOCK and PARK, synthesised to sky130_fd_sc_hd |
 | `wurren_hold` | `ip/wurren_hold.spice` | Top level with estimated wire loads and a clock buffer on CLKOUT |
-
-The pause sampler reads the logic's SENSE input, which the top level ties to REF for now. The envelope-following comparator that is to drive it is described in `doc/sense.rst` and is not built yet.
 
 The Makefile synthesises `rtl/wh_control.sv` with Yosys and converts the gate netlist to a SPICE subcircuit of kit cells (`scripts/verilog_to_spice.py`), which every whole-circuit bench simulates at transistor level. The generated netlist is built, never committed.
 

@@ -29,6 +29,7 @@ Pause sensing
 - **SENSE floating in power-down.** The second stage's output floated with its sink off. A pfet now pulls it high, so SENSE is low in power-down.
 - **Slow start from mismatched bias time constants.** After PD the coupled input's bias lagged the threshold node's, the direct reading went negative, and SENSE took 7.9 us to toggle on 10 mV at tt. Matching the two time constants brought it to 6.2 us.
 - **Envelope decays too fast (open).** Each hold node's 0.5 uA follower bias discharges it at a fixed rate, so the envelope falls to 1/e in 0.11 to 0.62 us against the 1 to 3 us of the design note. It does not show in the ringing cases, because SENSE's threshold node relaxes with its own 1.1 us time constant while SENSE is still. A release that is slow and an attack that is fast within two periods need a different release path.
+- **Window ratio wider than the note's aim (open).** The two detector readings add on the threshold node, and the direct follower reads only about 0.1 A at 20 mV while the amplified one, eight times the carrier, runs into the rails above about 100 mV, so W/A runs from 0.32 (ff_hot_low, 1 V) to 0.52 (ss_cold, 20 mV) against the aim of 0.3 to 0.4. The spread over corners and amplitudes, 1.6:1, is wider than the aimed range, 1.33:1, so a new scale of the feedback capacitors cannot meet it; a more linear direct detector is needed. Every ringing case is met, and the ratio stays inside the note's bound of 0.25 to 0.8.
 - **Window read while SENSE switched.** The first ringing bench read the threshold node at the carrier's last peak, while the comparator was still switching, and printed windows near zero. It reads 3 ns before SENSE's last edges now.
 
 VCO

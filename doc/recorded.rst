@@ -6,7 +6,7 @@ These runs are too long for CI, or only needed once before the corners are close
 Crossings of the operating ranges
 ---------------------------------
 
-``make -k crossings`` runs each block's short benches at five extra corners of ``benches/crossings.toml``: the crossings of process, supply and temperature that the three sign-off corners leave out, and the passives' corner against the transistors'. The hysteresis rows also ran their 20 mismatch samples at each of these corners. Every row of these benches was met at every crossing.
+``make -k crossings`` runs each block's short benches at five extra corners of ``benches/crossings.toml``: the crossings of process, supply and temperature that the three sign-off corners leave out, and the passives' corner against the transistors'. The hysteresis rows also ran their 20 mismatch samples at each of these corners. Every locked row and every project row of these benches was met at every crossing. The stretch row ``sense_supply`` (45 uA) was missed at ff_cold, ff_hot_low and ff_hot with the passives high, as it is at ff_hot. The SENSE rows were run again at the crossings after SENSE's last change (``signoff sim benches/crossings.toml ringing sense_startup --corner CORNER``, 2026-12-23); the other rows are from the earlier crossings run, whose blocks have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +71,154 @@ Crossings of the operating ranges
      - 50.0
      - 44.6
      - 88.9
+   * - SENSE late edges, 12 mV to 1 V, 100 and 500 ns ringing (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - SENSE late edges at 20 mV over 5 mismatch samples (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - SENSE W/A, 20 mV to 1 V (aim 0.3 to 0.4)
+     - 0.36 to 0.46
+     - 0.34 to 0.49
+     - 0.32 to 0.44
+     - 0.34 to 0.51
+     - 0.36 to 0.51
+   * - SENSE start-up, us (10)
+     - 5.36
+     - 5.14
+     - 5.14
+     - 2.84
+     - 8.90
+   * - SENSE supply, uA (45, stretch)
+     - 42.7
+     - 48.8
+     - 46.2
+     - 42.9
+     - 51.4
+
+Whole circuit: strong carriers, a rising crossing and a card reply
+------------------------------------------------------------------
+
+``make -k recorded`` runs the hold bench on the whole circuit (schematic, SENSE driving the pause sampler) with the settings of each case, at the corners named, and writes ``build/recorded/CASE_AMPLITUDEmv_CORNER.txt``. These runs print transistor figures only, since the model's testbench knows the standard pause alone, so each ends with ``model_agreement`` not measured and make reports the target as failed; the rows below are read from the figures that the run printed. Each was run once, on 2026-12-23, from the commit that put SENSE in the top level.
+
+- ``ring500``: the standard pause with in-phase ringing of 10% and a 500 ns decay at both edges, at 30 mV and 1 V.
+- ``rising``: the pause starts at a rising zero crossing of a 10 mV carrier, with the standard 100 ns ringing.
+- ``reply50``: in place of the pause, a card reply over the same window: 847.5 kHz load modulation of 50% depth, at 10 mV and 100 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - ENABLE delay, ns (150)
+     - Early rises (0)
+     - Pause error, % (0.6)
+     - ENABLE return, periods (12)
+     - Lock error, % (0.1)
+     - Period deviation, % (5)
+   * - 500 ns ringing, 30 mV
+     - tt
+     - 60.2
+     - 0
+     - 0.0252
+     - 8.16
+     - 0.0018
+     - 1.18
+   * - 500 ns ringing, 30 mV
+     - ss_cold
+     - 61.2
+     - 0
+     - 0.0131
+     - 8.17
+     - 0.0013
+     - 0.77
+   * - 500 ns ringing, 30 mV
+     - ff_hot
+     - 59.1
+     - 0
+     - 0.0124
+     - 8.15
+     - 0.0032
+     - 1.14
+   * - 500 ns ringing, 1 V
+     - tt
+     - 57.8
+     - 0
+     - 0.0040
+     - 8.11
+     - 0.0136
+     - 0.10
+   * - 500 ns ringing, 1 V
+     - ss_cold
+     - 59.3
+     - 0
+     - 0.0004
+     - 8.13
+     - 0.0150
+     - 0.14
+   * - 500 ns ringing, 1 V
+     - ff_hot
+     - 56.4
+     - 0
+     - 0.0042
+     - 8.09
+     - 0.0120
+     - 0.24
+   * - rising crossing, 10 mV
+     - tt
+     - 62.6
+     - 0
+     - 0.0130
+     - 7.68
+     - 0.0014
+     - 0.20
+   * - rising crossing, 10 mV
+     - ss_cold
+     - 63.4
+     - 0
+     - 0.0043
+     - 7.69
+     - 0.0020
+     - 0.15
+   * - rising crossing, 10 mV
+     - ff_hot
+     - 60.9
+     - 0
+     - 0.0106
+     - 7.65
+     - 0.0053
+     - 0.25
+
+The card-reply runs print what a reply can upset: ENABLE falls during the reply, the CLKOUT frequency error over its last ten carrier periods, and the largest period deviation from 1 us before it to its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - ENABLE falls
+     - Frequency error at the end, %
+     - Period deviation, %
+   * - 50% reply, 10 mV
+     - tt
+     - 0
+     - 0.148
+     - 0.43
+   * - 50% reply, 100 mV
+     - tt
+     - 0
+     - 0.021
+     - 0.23
+
+ENABLE never fell during a 50% reply, and CLKOUT ended the reply within 0.15% at 10 mV and 0.02% at 100 mV.
+
+Every case meets every row it prints. With 1 V and 500 ns ringing REF goes on toggling for about 2 us after the carrier stops, while SENSE stops at once, and ENABLE falls within 60 ns at every corner. With REF standing in for SENSE, the same case had ENABLE falling after 1153 ns at tt and 938 ns at ss_cold, with an early rise (an earlier run, before SENSE was connected).
 
 Time step and solver
 --------------------

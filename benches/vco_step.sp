@@ -18,9 +18,10 @@ set num_threads=1
 set reference = 0
 
 * REFERENCE STEP, THEN THE WHOLE-CIRCUIT STEP WITH EACH SOLVER
-* Run 1 is a 0.05 ns step, runs 2 and 3 the 0.2 ns step with the sparse solver and with KLU.
+* Run 1 is a 0.05 ns step, runs 2 and 3 the 0.2 ns step with the sparse solver and with KLU,
+* run 4 KLU with trtol 1 as in every whole-circuit run and the VCTRL search.
 * KLU comes last because the sparse solver is not taken back within one session.
-foreach run 1 2 3
+foreach run 1 2 3 4
   if $run = 1
     tran 0.05n 1.3u 0 0.05n
   end
@@ -29,6 +30,10 @@ foreach run 1 2 3
   end
   if $run = 3
     option klu
+    tran 0.5n 1.3u 0 0.2n
+  end
+  if $run = 4
+    option trtol=1
     tran 0.5n 1.3u 0 0.2n
   end
   let th = 0.5*v(vdd)[0]
@@ -53,6 +58,10 @@ foreach run 1 2 3
   if $run = 3
     let error = 100*(f/$reference - 1)
     echo "step_error_klu_pct = $&error"
+  end
+  if $run = 4
+    let error = 100*(f/$reference - 1)
+    echo "step_error_klu_trtol1_pct = $&error"
   end
   destroy
 end

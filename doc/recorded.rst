@@ -223,7 +223,7 @@ Every case meets every row it prints. With 1 V and 500 ns ringing REF goes on to
 Time step and solver
 --------------------
 
-``benches/vco_step.sp`` runs the VCO with its bias and CK load at 0.95 V of VCTRL, once at a 0.05 ns step and then at the 0.2 ns maximum step of every whole-circuit run, with the sparse solver and with KLU. The ring reads slow at 0.2 ns by the amounts below, in percent against the 0.05 ns step. The search and the whole circuit share the step and the solver, so the error is common to both.
+``benches/vco_step.sp`` runs the VCO with its bias and CK load at 0.95 V of VCTRL, once at a 0.05 ns step and then at the 0.2 ns maximum step of every whole-circuit run: with the sparse solver, with KLU, and with KLU and trtol 1, the settings that every whole-circuit run and the VCTRL search now use (see the failure note on a flip-flop flipped by the time step). The ring reads slow at 0.2 ns by the amounts below, in percent against the 0.05 ns step, from ``signoff sim benches/crossings.toml vco_step --corner CORNER`` on 2026-12-23. The tt and ss_cold figures differ from an earlier run of the same deck by up to 0.02%, so the columns agree within that. The search and the whole circuit share the step, the solver and trtol, so the error is common to both.
 
 .. list-table::
    :header-rows: 1
@@ -231,27 +231,36 @@ Time step and solver
    * - Corner
      - Sparse, 0.2 ns
      - KLU, 0.2 ns
+     - KLU and trtol 1, 0.2 ns
    * - tt
-     - -0.010
-     - -0.002
+     - -0.023
+     - -0.022
+     - -0.021
    * - ss_cold
      - -0.001
+     - -0.003
      - -0.001
    * - ff_hot
-     - -0.034
-     - -0.028
+     - -0.030
+     - -0.023
+     - -0.026
    * - ss_hot
+     - -0.009
      - -0.009
      - -0.009
    * - ff_cold
      - -0.034
      - -0.034
+     - -0.037
    * - ff_hot_low
      - -0.021
      - -0.016
+     - -0.012
    * - ss_cold, passives low
+     - -0.008
      - -0.008
      - -0.008
    * - ff_hot, passives high
      - -0.031
      - -0.032
+     - -0.027

@@ -95,8 +95,10 @@ def run_waves(deck_text, folder, name, minutes):
 # Every whole-circuit run and the VCTRL search share the 0.2 ns step, so the error is the same in both.
 STEP, MAX_STEP = "0.5n", "0.2n"
 # KLU gives the same ring frequency as the sparse solver and is faster on these decks. It breaks
-# .noise, so only transient decks use it.
-TRANSIENT_OPTIONS = ["option klu"]
+# .noise, so only transient decks use it. With the default truncation-error factor (trtol 7) the
+# solver stepped 160 ps at a time across a clock edge and flipped a kit flip-flop's master latch
+# with its D input steady (doc/failures.rst); trtol 1 makes it resolve the edges.
+TRANSIENT_OPTIONS = ["option klu", "option trtol=1"]
 SAVED = ["clkout", "enable", "lockd", "xdut.vctrl", "xdut.xfilter.c1", "xdut.ref", "xdut.up", "xdut.dn", "xdut.err", "xdut.relock",
          "xdut.park", "xdut.xlock.cld", "xdut.sense"]
 

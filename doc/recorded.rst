@@ -105,7 +105,7 @@ Crossings of the operating ranges
 Whole circuit: strong carriers, a rising crossing and a card reply
 ------------------------------------------------------------------
 
-``make -k recorded`` runs the hold bench on the whole circuit (schematic, SENSE driving the pause sampler) with the settings of each case, at the corners named, and writes ``build/recorded/CASE_AMPLITUDEmv_CORNER.txt``. These runs print transistor figures only, since the model's testbench knows the standard pause alone, so each ends with ``model_agreement`` not measured and make reports the target as failed; the rows below are read from the figures that the run printed. Each was run once, on 2026-12-23, from the commit that put SENSE in the top level.
+``make -k recorded`` runs the hold bench on the whole circuit (schematic, SENSE driving the pause sampler) with the settings of each case, at the corners named, and writes ``build/recorded/CASE_AMPLITUDEmv_CORNER.txt``. These runs print transistor figures only, since the model's testbench knows the standard pause alone, so each ends with ``model_agreement`` not measured and make reports the target as failed; the rows below are read from the figures that the run printed. Each was run once, on 2026-12-23, from the commit that put SENSE in the top level, before the whole-circuit transients took trtol 1 (the failure note on a flip-flop flipped by the time step), so these runs used the default trtol 7.
 
 - ``ring500``: the standard pause with in-phase ringing of 10% and a 500 ns decay at both edges, at 30 mV and 1 V.
 - ``rising``: the pause starts at a rising zero crossing of a 10 mV carrier, with the standard 100 ns ringing.

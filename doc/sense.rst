@@ -6,7 +6,7 @@ The pause sampler must see the carrier stop within a quarter period, at every am
 Design
 ------
 
-SENSE is a block of its own, ``wh_sense``, placed beside the limiter and fed from RFIN through its own MIM coupling capacitor, so that it sees the carrier before any stage clips. It has its own bias line from ``wh_bias`` and its own PD input.
+SENSE is a block of its own, ``wh_sense``, placed beside the limiter and fed from RFIN through its own MIM coupling capacitor, so that it sees the carrier before any stage clips. It takes its bias by mirroring the limiter's bias diode on the limiter's line from ``wh_bias``, and has its own PD input.
 
 - **Comparator.** A differential comparator compares the AC-coupled carrier against a threshold that its own output switches between +W/2 and -W/2 about the input's bias point. A gain stage of about two ahead of it keeps the ringing and the threshold below its clipping level up to 1 V, while the carrier itself may clip.
 - **Window.** W must lie between 0.25 A and 0.8 A of the true amplitude A at every corner and mismatch sample, from 12 mV to 1 V, and we aim at 0.3 A to 0.4 A. The lower bound keeps 0.1 A of ringing inside the window with margin, and the upper bound lets the carrier cross it with a factor of two to spare. Below about 15 mV a floor near REF's window (about 5 mV) takes over, and SENSE behaves as REF does.

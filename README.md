@@ -102,14 +102,16 @@ make test     # the unit tests, then signoff run signoff/wurren_hold.toml whole
 | `park` | deck | VCTRL parked through the real loop filter from either rail |
 | `loop_filter` | deck | `.ac` of the filter with the VCO input and 0.3 pF of wiring |
 | `pfd_reset` | deck | The gate netlist alone, REF from 1 ns before to 1 ns after CLKOUT: shortest PFD clear and refires |
+| `ringing` | deck | `wh_limiter` and `wh_sense` on one carrier at 12, 20, 30, 50, 100, 300 and 1000 mV, the carrier stopped at a falling zero crossing with in-phase ringing of 10% decaying in 100 ns and 500 ns: SENSE edges later than a quarter period, missed carrier periods, window ratio and envelope times; the 20 mV case over five mismatch samples |
+| `sense_startup` | deck | `wh_sense` fed from `wh_bias` after PD falls with a 10 mV carrier: time to steady toggling, supply current |
 | `logic` | command | Icarus testbench of `rtl/wh_control.sv` with its reset test |
 | `flow` | command, `benches/flow_bench.py` | The logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5% derate |
 
-The carrier of every whole-circuit run is a chain of delayed SIN sources (`scripts/carrier.py`), and every transient uses KLU. Block characterisation decks used while designing are kept beside the benches: `benches/vco_tune.sp`, `benches/pump_dc.sp`, `benches/lock_detector.sp` and `benches/vco_step.sp`.
+The carrier of every whole-circuit run is a chain of delayed SIN sources (`scripts/carrier.py`), and every whole-circuit transient and the VCTRL search use KLU, a 0.2 ns maximum step and trtol 1 (`scripts/loop_bench.py`; the step check is in `doc/recorded.rst`). Block characterisation decks used while designing are kept beside the benches: `benches/vco_tune.sp`, `benches/pump_dc.sp`, `benches/lock_detector.sp` and `benches/vco_step.sp`.
 
 ### Runs outside CI
 
-`benches/crossings.toml` includes the sign-off configuration and adds the crossings of the operating ranges as corners, with the step check of the ring. These make targets write to `build/recorded/`, and `doc/recorded.rst` keeps their figures:
+`benches/crossings.toml` includes the sign-off configuration and adds the crossings of the operating ranges as corners, with the step check of the ring (`benches/vco_step.sp`). These make targets write to `build/recorded/`, and `doc/recorded.rst` keeps their figures:
 
 ```
 make -k recorded    # whole circuit: 30 mV and 1 V with 500 ns ringing, pause at a rising crossing, card reply

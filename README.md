@@ -16,38 +16,48 @@ WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcon
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the `signoff` run that made it. The limits are the specification's. Items not met, and items not built, are listed in `signoff/pending`.
-
-The hold, tracking and block figures below come from `signoff sim signoff/wurren_hold.toml BENCH` at each corner, which runs the same benches as `signoff run`. The model figures come from the model bench's runs at each corner (block parameters from transistor runs at that corner, then the real-number model). The logic and flow figures have no corner. A figure marked (miss) is on the pending list.
+Every figure below is from the schematic (no block is drawn yet), from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-23 (commit 2ebdc75; see Run times), which ended SIGNOFF OPEN. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Pause error, 10 mV, last ten periods | at most 0.6% | 0.011% | 0.916% (miss) | 0.006% | schematic |
-| Pause error at typical (stretch) | at most 0.34% | 0.011% | | | schematic |
-| Pause error, 8 mV (stretch) | at most 0.6% | 0.010% | | | schematic |
-| ENABLE delay after the first missing edge, 10 mV | at most 150 ns | 63.2 ns | 821 ns (miss) | 65.6 ns | schematic |
-| ENABLE delay, 100 mV (stretch) | at most 150 ns | 62.0 ns | 1036 ns | 61.4 ns | schematic |
-| ENABLE early rises, 10 mV and 100 mV | 0 | 0, 0 | 1, 1 (miss) | 0, 0 | schematic |
-| ENABLE return after the carrier | at most 12 periods | 7.70 | 1.88 | 7.73 | schematic |
-| Locked start residual | at most 0.03% | 0.00003% | 0.918% (miss) | 0.004% | schematic |
-| Lock error before the pause | at most 0.1% | 0.0009% | 0.024% | 0.010% | schematic |
-| Largest period deviation | at most 5% | 1.13% | 23.7% (miss) | 1.27% | schematic |
-| Model against transistors, end of pause | at most 0.2% | 0.004% | 0.867% (miss) | 0.003% | model and schematic |
-| Limiter hysteresis | 3 to 7 mV | 5.75 mV | 4.57 mV | 8.63 mV (miss) | schematic |
-| Limiter hysteresis, 20 mismatch samples | 3 to 7 mV | 5.31 to 6.71 mV | | | schematic |
-| Limiter noise, 1 to 100 MHz, source included | at most 250 uVrms | 125 uVrms | 99 uVrms | 156 uVrms | schematic, .noise |
-| Limiter start-up after PD | at most 10 us | 1.66 us | 1.74 us | none (miss) | schematic |
-| VCO start-up after PD, lowest VCTRL | at most 2 us | 0.029 us | 0.035 us | 0.030 us | schematic |
-| Loop filter C1/C2 with VCO input and wiring | at least 100 | 165 | 170 | 158 | schematic |
-| Supply current while tracking | at most 450 uA | 227 uA | | | schematic |
-| Pull-in from 20 mV either side (project row) | at most 0.25% | 0.106% | 0.38% (miss) | 0.117% | schematic |
-| Lock time, field-on to LOCKD | at most 100 us | 17.5 us | 38.8 us | 25.5 us | model |
-| Phase margin, 1 uA and 4 uA | at least 50 deg | 73.6 deg | 72.1 deg | 74.6 deg | model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus, RTL |
-| Logic setup and hold slack, slow and fast, 5% derate | at least 0 ns | 6.33 ns, 0.124 ns | | | routed logic |
-| Logic routing, DRC and antenna violations | 0 | 0 | | | routed logic |
+| Pause error, 10 mV, last ten periods | at most 0.6 % | 0.028 | 0.017 | 0.023 | schematic |
+| Pause error at typical, 10 mV (stretch) | at most 0.34 % | 0.028 |  |  | schematic |
+| Pause error, 8 mV (stretch) | at most 0.6 % | 0.029 |  |  | schematic |
+| ENABLE delay after the first missing edge, 10 mV | at most 150 ns | 62.67 | 63.52 | 60.80 | schematic |
+| ENABLE delay, 100 mV | at most 150 ns | 61.19 | 61.41 | 60.46 | schematic |
+| ENABLE early rises, 10 mV and 100 mV | at most 0 rises | 0 | 0 | 0 | schematic |
+| ENABLE return after the carrier, 10 mV | at most 12 periods | 8.2 | 8.2 | 8.17 | schematic |
+| Locked start residual | at most 0.03 % | 0.010 | 0.0061 | 0.0081 | schematic |
+| Lock error before the pause, typical | at most 0.1 % | 0.0042 |  |  | schematic |
+| Lock error before the pause | at most 0.1 % | 0.0042 | 0.0034 | 0.0021 | schematic |
+| Largest period deviation | at most 5 % | 1.15 | 0.795 | 1.16 | schematic |
+| Limiter hysteresis | 3 to 7 mV | 4.76 | 4.28 | 5.75 | schematic |
+| Limiter hysteresis, 20 mismatch samples | 3 to 7 mV | 4.65 to 4.98 |  |  | schematic |
+| Limiter noise, 1 to 100 MHz, source included | at most 250 uVrms | 120.5 | 98.41 | 146.5 | schematic, .noise |
+| Limiter start-up after PD | at most 10 us | 1.66 | 1.96 | 1.29 | schematic |
+| VCO start-up after PD, lowest VCTRL | at most 2 us | 0.021 | 0.027 | 0.021 | schematic |
+| Loop filter C1/C2 with VCO input and wiring | at least 100 | 164.6 | 170.3 | 158.0 | schematic, .ac |
+| Supply current while tracking | at most 450 uA | 279.6 |  |  | schematic |
+| Lock time, field-on to LOCKD (model) | at most 100 us | 15.84 | 37.07 | 25.07 | model |
+| Phase margin, 1 uA and 4 uA (model) | at least 50 deg | 74.65 | 75.41 | 74.85 | model |
+| Model against transistors, end of pause | at most 0.2 % | 0.0059 | 0.0031 | 0.0095 | model and schematic |
+| Logic bench failures | at most 0 failures | 0 |  |  | Icarus, RTL |
+| Unknown outputs after reset | at most 0 outputs | 0 |  |  | Icarus, RTL |
+| Logic setup slack, slow corner, 5% derate | at least 0 ns | 7.52 |  |  | routed logic |
+| Logic hold slack, fast corner, 5% derate | at least 0 ns | 0.157 |  |  | routed logic |
+| Logic routing, DRC and antenna violations | at most 0 violations | 0 |  |  | routed logic |
+| Pull-in from 20 mV either side (project row) | at most 0.25 % | 0.085 | 0.077 | 0.113 | schematic |
+| PFD refires without a clock edge (project row) | at most 0 pulses | 0 | 0 | 0 | gate netlist on transistors |
+| Shortest PFD clear (project row) | at least 0.45 ns | 0.658 | 1.11 | 0.477 | gate netlist on transistors |
+| Bias line settling after PD (project row) | at most 0.1 us | 0.056 | 0.054 | 0.057 | schematic |
+| VCTRL to its park level from either rail (project row) | at most 100 us | 63.98 | 74.94 | 52.78 | schematic |
+| Late SENSE edges, 12 mV to 1 V, 100 and 500 ns ringing (project row) | at most 0 edges | 0 | 0 | 0 | schematic |
+| Ringing cases with SENSE missing a carrier period (project row) | at most 0 cases | 0 | 0 | 0 | schematic |
+| SENSE start-up after PD, 10 mV (project row) | at most 10 us | 6.17 | 5.12 | 5.58 | schematic |
+| SENSE supply current (project row, stretch) | at most 45 uA | 45.21 (miss) | 42.01 | 53.44 (miss) | schematic |
+| Late SENSE edges at 20 mV, 5 mismatch samples (project row) | at most 0 edges | 0 |  |  | schematic |
 
-At tt and ff_hot the whole circuit locks to a 10 mV carrier, freezes within 66 ns of the first missing edge, holds CLKOUT within 0.011% through the pause and tracks again within eight periods. At ss_cold the VCTRL search and the whole circuit disagree (see `doc/failures.rst`), so the hold run starts far from lock and every hold row misses there. The VCO's jitter is not estimated yet, and no block is drawn, so no figure comes from an extracted layout.
+Every locked row is met at tt, ss_cold and ff_hot. The only figure outside its bar is the stretch row for SENSE's supply current, 45.2 uA at tt and 53.4 uA at ff_hot against 45 uA; the macro's supply current while tracking, 279.6 uA at tt, is within its 450 uA row. That miss is on the pending list. The whole circuit locks to a 10 mV carrier, drops ENABLE 60 to 64 ns after the first missing edge at 10 mV and 100 mV, holds CLKOUT within 0.03% through the pause at every corner and raises ENABLE again 8.2 periods after the carrier returns. The cases run outside CI (500 ns ringing at 30 mV and 1 V, a pause at a rising crossing, a card reply, the crossings of the operating ranges) are in `doc/recorded.rst`. The VCO's jitter is not estimated yet, and no block is drawn, so no figure comes from an extracted layout.
 
 ## Ports
 
@@ -120,6 +130,6 @@ make -k crossings   # each block's shortest benches at the crossings
 
 ## Run times
 
-- The hold bench at tt took 27.0 minutes of one core when run alone (the locked-VCTRL search, the short first run and the 7.7 us main run), before the model's block runs and the model's own hold run were added to it. In a run of all seven hold points on eight cores the whole bench took 39.7 minutes at tt, of which the main transient took 33 minutes and the model's block runs 3.6. The main transient takes 61,455 time points of 1,482 transistors at a 0.2 ns maximum step. The logic holds 1,256 of those transistors, with 29 flip-flops clocked at 27 MHz, and dominates the time (the logic alone takes 3 minutes for 2 us).
-- The tracking bench took 26 minutes at tt for its two 3 us runs.
-- The clean-clone CI run (`.ci/run` with an empty HOME, eight cores) took 85 minutes and ended SIGNOFF OPEN, with every miss on the pending list and all three planted faults caught. The specification rows took 72 minutes of it and the faults 13. That is above the 30-minute aim, because seven hold points and six tracking runs of the whole circuit are each 13 to 40 minutes long.
+- The clean-clone CI run of 2026-12-23 (`git clone` of main at commit 2ebdc75, `.ci/run` with an empty HOME, eight cores, nothing else running) exited 0 after 70 minutes (4,203 s) and used 395 minutes of CPU (393 user, 2 system, from the shell's `times`). `signoff run` ended with the line SIGNOFF PASS: the 33 specification items took 48.5 minutes and the three planted faults, all caught, 21 minutes. This is above the budget of 45 minutes and 200 CPU minutes.
+- What dominates: the seven hold runs took 27 to 34 minutes of one core each (about 216 CPU minutes), the three tracking benches 13 to 17 minutes each with two runs side by side (about 92), the three model benches 8 to 19 minutes (about 38), and the planted pump fault reruns the model bench at each corner (about 38). In each hold run the VCTRL search and the model's VCO table take about a third and the 7.7 us whole-circuit transient most of the rest; the logic's 1,256 transistors dominate that transient.
+- The whole-circuit transients and the search use trtol 1 since 2026-12-23, because the default let a kit flip-flop flip at a CK edge (`doc/failures.rst`). In one ff_hot hold run that cost about a third more time points in the main transient and about three times the time in the VCO sweeps. The CI run before that change, with SENSE not yet in place, had taken 44 minutes at six benches in parallel for the specification rows alone.

@@ -131,5 +131,5 @@ make -k crossings   # each block's shortest benches at the crossings
 ## Run times
 
 - The clean-clone CI run of 2026-12-23 (`git clone` of main at commit 2ebdc75, `.ci/run` with an empty HOME, eight cores, nothing else running) exited 0 after 70 minutes (4,203 s) and used 395 minutes of CPU (393 user, 2 system, from the shell's `times`). `signoff run` ended with the line SIGNOFF PASS: the 33 specification items took 48.5 minutes and the three planted faults, all caught, 21 minutes. This is above the budget of 45 minutes and 200 CPU minutes.
-- What dominates: the seven hold runs took 27 to 34 minutes of one core each (about 216 CPU minutes), the three tracking benches 13 to 17 minutes each with two runs side by side (about 92), the three model benches 8 to 19 minutes (about 38), and the planted pump fault reruns the model bench at each corner (about 38). In each hold run the VCTRL search and the model's VCO table take about a third and the 7.7 us whole-circuit transient most of the rest; the logic's 1,256 transistors dominate that transient.
-- The whole-circuit transients and the search use trtol 1 since 2026-12-23, because the default let a kit flip-flop flip at a CK edge (`doc/failures.rst`). In one ff_hot hold run that cost about a third more time points in the main transient and about three times the time in the VCO sweeps. The CI run before that change, with SENSE not yet in place, had taken 44 minutes at six benches in parallel for the specification rows alone.
+- What dominates: the seven hold runs took 27 to 34 minutes of one core each (about 216 CPU minutes), the three tracking benches 13 to 17 minutes each with two runs side by side (about 92), the three model benches 8 to 19 minutes (about 38), and the planted pump fault reruns the model bench at each corner (about 38). In an ff_hot hold run with trtol 1 the VCTRL search, the model's block runs and the first short run took about half, and the 7.7 us whole-circuit transient the other half; the logic's 1,256 transistors dominate that transient.
+- The whole-circuit transients and the search use trtol 1 since 2026-12-23, because the default let a kit flip-flop flip at a CK edge (`doc/failures.rst`). In one ff_hot hold run that cost about a third more time points in the main transient and about three times the time in the VCO sweeps. Before that change, with REF standing in for SENSE, a run of every bench but the flow had taken 44 minutes and about 240 CPU minutes at six benches in parallel.

@@ -26,13 +26,16 @@ foreach run 1 2 3 4
     tran 0.05n 1.3u 0 0.05n
   end
   if $run = 2
+    set label = sparse
     tran 0.5n 1.3u 0 0.2n
   end
   if $run = 3
+    set label = klu
     option klu
     tran 0.5n 1.3u 0 0.2n
   end
   if $run = 4
+    set label = klu_trtol1
     option trtol=1
     tran 0.5n 1.3u 0 0.2n
   end
@@ -50,18 +53,9 @@ foreach run 1 2 3 4
   if $run = 1
     set reference = "$&f"
     echo "f_reference_mhz = $&fmhz"
-  end
-  if $run = 2
+  else
     let error = 100*(f/$reference - 1)
-    echo "step_error_sparse_pct = $&error"
-  end
-  if $run = 3
-    let error = 100*(f/$reference - 1)
-    echo "step_error_klu_pct = $&error"
-  end
-  if $run = 4
-    let error = 100*(f/$reference - 1)
-    echo "step_error_klu_trtol1_pct = $&error"
+    echo "step_error_{$label}_pct = $&error"
   end
   destroy
 end

@@ -264,3 +264,5 @@ Time step and solver
      - -0.031
      - -0.032
      - -0.027
+
+The VCTRL search and the model's tuning table run one VCO a deck. With fifteen VCOs in one deck every VCO's edge sets the time step for all of them, and the coarse sweep took 3.4 minutes at tt against 37 s for fifteen decks of one. The one-VCO decks read 0.005% higher at 0.3 V and 0.012 to 0.023% lower from 0.8 V up than the fifteen-VCO deck of the clean-clone CI run (tt, same step, solver and trtol; a script run against that run's waves), which is within the scatter between runs of the table above. One VCO a deck is also how ``benches/vco_step.sp`` reads the step error.

@@ -358,17 +358,20 @@ def comparator_lag(amplitude, hysteresis=LIMITER_HYSTERESIS, offset=LIMITER_OFFS
 
 # VCO
 def coarse_voltages(vdd):
-    """The grid of find_locked_vctrl's coarse sweep, whose waves it leaves in vco_coarse.txt."""
+    """The grid of find_locked_vctrl's coarse sweep, whose waves it leaves in vco_coarse_INDEX.txt."""
     return [0.3 + 0.1 * step for step in range(int(round((vdd - 0.3) / 0.1)))]
 
 
-def sweep_file_frequencies(path, count, vdd):
-    waves = read_wrdata(path)
-    time = column(waves, "time")
-    names = [name for name in waves if name != "time" and name.lower() != "v(time)"]
-    if len(names) != count:
-        raise MeasureError(f"{path} holds {len(names)} VCOs, {count} expected")
-    return [settled_frequency(time, column(waves, f"ck{index}"), vdd) for index in range(count)]
+def sweep_file_frequencies(folder, name, count, vdd):
+    """Frequencies from the waves of a sweep's one-VCO decks NAME_0.txt to NAME_{count-1}.txt."""
+    frequencies = []
+    for index in range(count):
+        waves = read_wrdata(folder / f"{name}_{index}.txt")
+        names = [key for key in waves if key != "time" and key.lower() != "v(time)"]
+        if len(names) != 1:
+            raise MeasureError(f"{name}_{index}.txt holds {len(names)} VCOs, one expected")
+        frequencies.append(settled_frequency(column(waves, "time"), column(waves, "ck0"), vdd))
+    return frequencies
 
 
 def tuning_table(corner, vlock, gain, found):
@@ -378,7 +381,7 @@ def tuning_table(corner, vlock, gain, found):
     """
     coarse = coarse_voltages(corner.vdd)
     between = [volts + 0.05 for volts in coarse]
-    frequencies = sweep_file_frequencies(corner.folder / "vco_coarse.txt", len(coarse), corner.vdd)
+    frequencies = sweep_file_frequencies(corner.folder, "vco_coarse", len(coarse), corner.vdd)
     frequencies += sweep(corner, between, "model_vco_table", stop_ns=700)
     points = [(volts, hz) for volts, hz in zip(coarse + between, frequencies)
               if hz is not None and abs(volts - vlock) > 0.02]

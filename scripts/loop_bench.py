@@ -243,9 +243,17 @@ def settled_frequency(time, values, vdd, settle=0.2e-6):
 
 
 def sweep(corner, voltages, name, stop_ns):
-    waves = run_waves(vco_sweep_deck(corner, voltages, stop_ns, name), corner.folder, name, minutes=10)
-    time = column(waves, "time")
-    return [settled_frequency(time, column(waves, f"ck{index}"), corner.vdd) for index in range(len(voltages))]
+    """Frequency at each VCTRL, one VCO a deck, each leaving its waves in NAME_INDEX.txt.
+
+    In one deck the VCOs' unrelated edges set every time step for all of them, and fifteen VCOs
+    took five times as long as fifteen decks of one.
+    """
+    frequencies = []
+    for index, volts in enumerate(voltages):
+        run = f"{name}_{index}"
+        waves = run_waves(vco_sweep_deck(corner, [volts], stop_ns, run), corner.folder, run, minutes=10)
+        frequencies.append(settled_frequency(column(waves, "time"), column(waves, "ck0"), corner.vdd))
+    return frequencies
 
 
 def bracket_root_of_sweep(voltages, frequencies, target):

@@ -313,15 +313,25 @@ def write_sweep(path, frequencies, stop=1e-6, step=1e-9):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_sweep_file_gives_each_vco_its_frequency(tmp_path):
-    path = tmp_path / "vco_coarse.txt"
-    write_sweep(path, [20e6, 25e6])
-    found = model_params.sweep_file_frequencies(path, 2, 1.8)
-    assert found == [pytest.approx(20e6, rel=2e-3), pytest.approx(25e6, rel=2e-3)]
+def test_sweep_files_give_each_vco_its_frequency(tmp_path):
+    write_sweep(tmp_path / "vco_coarse_0.txt", [25e6])
+    write_sweep(tmp_path / "vco_coarse_1.txt", [20e6])
+    found = model_params.sweep_file_frequencies(tmp_path, "vco_coarse", 2, 1.8)
+    assert found == [pytest.approx(25e6, rel=2e-3), pytest.approx(20e6, rel=2e-3)]
     with pytest.raises(MeasureError):
-        model_params.sweep_file_frequencies(path, 3, 1.8)
+        model_params.sweep_file_frequencies(tmp_path, "vco_coarse", 3, 1.8)
+
+
+def test_sweep_file_with_two_vcos_fails(tmp_path):
+    write_sweep(tmp_path / "vco_coarse_0.txt", [20e6, 25e6])
     with pytest.raises(MeasureError):
-        model_params.sweep_file_frequencies(tmp_path / "absent.txt", 2, 1.8)
+        model_params.sweep_file_frequencies(tmp_path, "vco_coarse", 1, 1.8)
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    (tmp_path / "vco_coarse_0.txt").write_text(" time v(ck0)\n 0 1.8\n 1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        model_params.sweep_file_frequencies(tmp_path, "vco_coarse", 1, 1.8)
 
 
 def test_coarse_grid_is_that_of_the_vctrl_search():

@@ -79,13 +79,13 @@ xp8b g8 IBL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 
 * AMPLIFIED DETECTOR
 xf2 vdf g8 h2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xk2 h2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xk2 h2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.14 uA, so the droop between peaks stays well below the reading
 xch2 h2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrr2 h2 hr2 VSS sky130_fd_pr__res_high_po_0p35 l=1350
 xpdh2 h2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * The replica's gate is the amplifier's input, low-passed, which sits at the output's DC level.
-* Rdelta drops the replica's 4 uA, so the low level of f2 lies below the replica and gives the floor.
+* Rdelta drops the replica's 1.1 uA, so the low level of f2 lies below the replica and gives the floor.
 xrlp i8 r8 VSS sky130_fd_pr__res_high_po_0p35 l=450
 xclp r8 VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xr2a vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -96,15 +96,15 @@ xr2e vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xr2f vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr2g vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr2h vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrd hr2 hr2f VSS sky130_fd_pr__res_high_po_0p35 l=7 ; 36 mV at 4 uA, a floor near 5 mV at the input
-xkr2a hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
-xkr2b hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
-xkr2c hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
-xkr2d hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
-xkr2e hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
-xkr2f hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
-xkr2g hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
-xkr2h hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.84 ps=3.84
+xrd hr2 hr2f VSS sky130_fd_pr__res_high_po_0p35 l=28 ; 35 mV at 1.1 uA, a floor near 5 mV at the input
+xkr2a hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2b hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2c hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2d hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2e hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2f hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2g hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2h hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xchr2 hr2f VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xpdr2 hr2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -147,8 +147,10 @@ xc2n o2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 xc2off o2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; SENSE low in power-down
 
 * OUTPUT INVERTERS
-xi1n si o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi1p si o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* o2 crosses mid-rail slowly, so the first inverter is long to limit its through current. At
+* minimum length it drew 5 uA of the block's 53 uA at ff_hot.
+xi1n si o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi1p si o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2n sbi si VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2p sbi si VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.84 ps=3.84
 xon SENSE sbi VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

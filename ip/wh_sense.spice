@@ -118,7 +118,7 @@ xt1hp h1 si f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.5
 xt1rn hr1 si f1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt1rp hr1 sbi f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xcfb2 f2 thr sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcfb2 f2 thr sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 ; amplified share, sets W/A at 20 to 100 mV against the direct share at 1 V
 xt2hn h2 sbi f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2hp h2 si f2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2rn hr2f si f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -28,8 +28,17 @@ Pause sensing
 - **Offsets at 20 mV under mismatch.** Two of five ff_hot samples, with a window of 0.30 A, toggled on the first ringing lobe. The comparator's offset, 0.84 um2 bleed devices and the fast release after the first toggle were the causes. Larger pair, follower, replica and bleed devices and a larger coupling capacitor give a window of 0.42 to 0.56 A at 20 mV, with no late edge in five samples at each corner.
 - **SENSE floating in power-down.** The second stage's output floated with its sink off. A pfet now pulls it high, so SENSE is low in power-down.
 - **Slow start from mismatched bias time constants.** After PD the coupled input's bias lagged the threshold node's, the direct reading went negative, and SENSE took 7.9 us to toggle on 10 mV at tt. Matching the two time constants brought it to 6.2 us.
-- **Envelope decays too fast (open).** Each hold node's 0.5 uA follower bias discharges it at a fixed rate, so the envelope falls to 1/e in 0.11 to 0.62 us against the 1 to 3 us of the design note. It does not show in the ringing cases, because SENSE's threshold node relaxes with its own 1.1 us time constant while SENSE is still. A release that is slow and an attack that is fast within two periods need a different release path.
-- **Window ratio wider than the note's aim (open).** The two detector readings add on the threshold node, and the direct follower reads only about 0.1 A at 20 mV while the amplified one, eight times the carrier, runs into the rails above about 100 mV, so W/A runs from 0.32 (ff_hot_low, 1 V) to 0.52 (ss_cold, 20 mV) against the aim of 0.3 to 0.4. The spread over corners and amplitudes, 1.6:1, is wider than the aimed range, 1.33:1, so a new scale of the feedback capacitors cannot meet it; a more linear direct detector is needed. Every ringing case is met, and the ratio stays inside the note's bound of 0.25 to 0.8.
+- **Envelope too slow to rise and too fast to decay (open).** Each hold node's 0.5 uA follower bias discharged it at a fixed rate, so the envelope fell to 1/e in 0.11 to 0.62 us against the 1 to 3 us of the design note, and the direct reading reached only 75% (300 mV) and 86 to 88% (1 V) of its final value within two carrier periods. The decay does not show in the ringing cases, because SENSE's threshold node relaxes with its own 1.1 us time constant while SENSE is still.
+
+  - Attempt 1: the amplified detector's sinks and replica at 0.14 uA a copy instead of 0.6 uA, with Rdelta four times longer to keep the floor. The amplified reading's decay went from 0.11-0.34 us to 0.25-0.72 us (tt), 0.29-0.94 us (ss_cold) and 0.22-0.54 us (ff_hot). Its rise, which had read 110 to 450% because the sink's droop left a ripple comparable to the reading, now reads 96 to 115%, except 88% at 12 mV (ss_cold). It is kept in the design, because it also cuts the supply by 4 uA. The sink's share of the release (0.14 uA through 1.5 Mohm is 0.2 V) is still large against readings of 20 to 400 mV.
+  - Attempt 2: the direct follower's sink at 0.14 uA, with replica followers four times wider (w=80) on the same 0.6 uA sinks, so that the density matches and the replica still takes the window's charge (about 2 uA at 1 V). The 1 V decay went to 0.96 us (tt), 1.20 us (ss_cold) and 0.75 us (ff_hot), and the 300 mV decay to 0.57, 0.76 and 0.42 us. The 300 mV rise fell to 63, 66 and 62%, the 1 V rise stayed at 85 to 87%, and the 20 mV window rose to 0.50, 0.60 and 0.44, because the narrow sink does not scale exactly against the replica's and left 2 to 5 mV on the direct reading.
+  - Attempt 3: Attempt 2 with the direct hold capacitor halved and Rrel doubled, for the same RC and a faster attack. The 300 mV rise was 68.5, 69.3 and 68.9% and the 1 V rise 80.3, 79.7 and 81.9% (tt, ss_cold, ff_hot), and the decays fell back to 0.28 to 0.54 us (300 mV) and 0.62 to 1.03 us (1 V). The doubled Rrel doubles the sink's part of the release, and Cfb1, which stays on h1 through the pause, is a larger part of the smaller hold.
+
+  The cause is common to every follower detector. Near its final value the hold charges with a time constant C nVt / I, where I is the hold's release current at the reading r, and a release to 1/e in 1 us allows I of at most 0.63 r C / 1 us. The last part of the attack therefore takes about nVt / r times the release time. At 300 mV the direct reading is about 110 mV, three times nVt, so a 1 us release leaves about 0.3 us for the attack's tail against the 148 ns of two periods. Meeting both needs gain ahead of the charging device (a feedback peak detector), or a slow hold charged through an amplifier from a fast detector.
+- **Window ratio wider than the note's aim.** The two detector readings add on the threshold node. The direct follower reads only about 0.1 A at 20 mV, while the amplified one runs into the rails above about 100 mV, and W/A ran from 0.33 (ff_hot, 1 V) to 0.52 (ss_cold, 20 mV). Most of the spread came from the amplified share, which set 20 to 100 mV about a third higher than 1 V. Cfb2 at 2.6 x 2.6 um (it was 3.8 x 3.8 um) gives 0.32 to 0.37 (tt), 0.34 to 0.37 (ss_cold) and 0.32 to 0.38 (ff_hot) from 20 mV to 1 V, and 0.42 to 0.47 at 12 mV, where the floor sets it. 3.0 um gave up to 0.42 at 20 mV, and 2.7 um up to 0.40 at ff_hot.
+- **Six direct replica copies failed a mismatch sample.** Two of the eight replica copies were removed to save 1.2 uA, and sample 2 at 20 mV then counted one late edge in both ringing cases. The replica keeps eight copies.
+- **Supply over 45 uA at ff_hot.** The block drew 53.4 uA at ff_hot with a 10 mV carrier. About 5 uA of it was through current in the first output inverter, whose input o2 crosses mid-rail slowly, and about 5 uA was the amplified detector's sinks and replica. The inverter is now 1 um long and the amplified detector runs at a quarter of its current, which gives 44.5 uA at ff_hot, 40.4 uA at tt and 37.7 uA at ss_cold. A mid-rail divider of twice the resistance saved another 1.4 uA, but vb then settled so slowly that SENSE at ss_cold did not find eight good periods within the start-up bench's 180 edges.
+- **Window figure includes the threshold's drag (open, bench).** The ringing bench reads thr 3 ns before SENSE's last edges. At 20 mV SENSE follows the crossing by about 7 ns, and thr follows the input through the comparator pair's gate capacitance with a gain of about 0.15, so the figure adds part of the input's swing to the feedback step. At 20 mV (tt) it prints 0.36 while the feedback step alone is about 0.17 A, and a longer output inverter raised the printed figure of one mismatch sample from 0.48 to 0.56 with the same step. The ringing margin at 20 mV is set by the step, about 0.08 A per side against 0.1 A of ringing, and the comparator's delay keeps the first lobe from tripping it. The bench is left as it is.
 - **Window read while SENSE switched.** The first ringing bench read the threshold node at the carrier's last peak, while the comparator was still switching, and printed windows near zero. It reads 3 ns before SENSE's last edges now.
 
 VCO

@@ -99,28 +99,28 @@ foreach mv 12 20 30 50 100 300 1000
     end
 
     * WINDOW
-    * thr holds the lower trip point while SENSE is high and the upper one while it is low, so its
-    * level 3 ns before SENSE's last fall and last rise ahead of tp gives the window there, and the
-    * coupled input's swing over the last period gives the amplitude.
-    let tfall = -1
-    let trise = -1
-    meas tran tfall when v(sense)=$&vth fall=last from=$&tfirst to=$&tp
-    meas tran trise when v(sense)=$&vth rise=last from=$&tfirst to=$&tp
+    * The comparator trips where the coupled input crosses thr, and thr sits at the upper trip point
+    * while the input rises towards it and at the lower one while it falls. thr at the last crossing
+    * each way ahead of tp is therefore the input-referred trip point, drag from the pair's gate
+    * capacitance included. Read later, after SENSE has switched, thr carries more of that drag.
+    let margin = v(xsense.ina) - v(xsense.thr)
+    let tup = -1
+    let tdown = -1
+    meas tran tup when margin=0 rise=last from=$&tfirst to=$&tp
+    meas tran tdown when margin=0 fall=last from=$&tfirst to=$&tp
     let ratio = -1
     let window_mv = -1
-    if (tfall gt tfirst) and (trise gt tfirst)
-      let tfall = tfall - 3n
-      let trise = trise - 3n
+    if (tup gt tfirst) and (tdown gt tfirst)
       let tstop = tp - period
-      let thr_low = 99
-      let thr_high = -99
+      let thr_up = -99
+      let thr_down = 99
       let in_high = -99
       let in_low = 99
-      meas tran thr_low find v(xsense.thr) at=$&tfall
-      meas tran thr_high find v(xsense.thr) at=$&trise
+      meas tran thr_up find v(xsense.thr) at=$&tup
+      meas tran thr_down find v(xsense.thr) at=$&tdown
       meas tran in_high max v(xsense.ina) from=$&tstop to=$&tp
       meas tran in_low min v(xsense.ina) from=$&tstop to=$&tp
-      let ratio = 2*(thr_high - thr_low)/(in_high - in_low)
+      let ratio = 2*(thr_up - thr_down)/(in_high - in_low)
       let window_mv = ratio*$mv
     end
     if ratio lt 0

@@ -96,7 +96,7 @@ xr2e vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xr2f vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr2g vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr2h vdf r8 hr2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrd hr2 hr2f VSS sky130_fd_pr__res_high_po_0p35 l=28 ; 35 mV at 1.1 uA, a floor near 5 mV at the input
+xrd hr2 hr2f VSS sky130_fd_pr__res_high_po_0p35 l=40 ; 50 mV at 1.1 uA, the floor and a lift of the amplified reading at 20 to 50 mV
 xkr2a hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkr2b hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkr2c hr2f nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -112,13 +112,13 @@ xpdr2 hr2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * f1 and f2 sit at the replica levels while SENSE is high and at the hold nodes while it is low,
 * so thr drops by the window on SENSE's rise. The levels lie anywhere from 0.2 V to 1.3 V, so the
 * gates are LVT in both halves.
-xcfb1 f1 thr sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xcfb1 f1 thr sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 xt1hn h1 sbi f1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt1hp h1 si f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt1rn hr1 si f1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt1rp hr1 sbi f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xcfb2 f2 thr sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 ; amplified share, sets W/A at 20 to 100 mV against the direct share at 1 V
+xcfb2 f2 thr sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 ; amplified share, sets the window from 20 to 100 mV
 xt2hn h2 sbi f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2hp h2 si f2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2rn hr2f si f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

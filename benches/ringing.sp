@@ -100,17 +100,29 @@ foreach mv 12 20 30 50 100 300 1000
 
     * WINDOW
     * The comparator trips where the coupled input crosses thr, and thr sits at the upper trip point
-    * while the input rises towards it and at the lower one while it falls. thr at the last crossing
-    * each way ahead of tp is therefore the input-referred trip point, drag from the pair's gate
-    * capacitance included. Read later, after SENSE has switched, thr carries more of that drag.
+    * while the input rises towards it and at the lower one while it falls. thr at the first crossing
+    * each way after the SENSE edge before is therefore the input-referred trip point, with the drag
+    * from the pair's gate capacitance. Read after SENSE has switched, thr carries more of that drag,
+    * and the comparator's kickback crosses the input for a moment at each edge, so the search starts
+    * 10 ns after the edge before.
     let margin = v(xsense.ina) - v(xsense.thr)
+    let trise = -1
+    let tfall = -1
+    meas tran trise when v(sense)=$&vth rise=last from=$&tfirst to=$&tp
+    meas tran tfall when v(sense)=$&vth fall=last from=$&tfirst to=$&tp
+    let tfall_before = -1
+    let trise_before = -1
+    meas tran tfall_before when v(sense)=$&vth fall=last from=$&tfirst to=$&trise
+    meas tran trise_before when v(sense)=$&vth rise=last from=$&tfirst to=$&tfall
+    let from_up = tfall_before + 10n
+    let from_down = trise_before + 10n
     let tup = -1
     let tdown = -1
-    meas tran tup when margin=0 rise=last from=$&tfirst to=$&tp
-    meas tran tdown when margin=0 fall=last from=$&tfirst to=$&tp
+    meas tran tup when margin=0 rise=1 from=$&from_up to=$&trise
+    meas tran tdown when margin=0 fall=1 from=$&from_down to=$&tfall
     let ratio = -1
     let window_mv = -1
-    if (tup gt tfirst) and (tdown gt tfirst)
+    if (tup gt from_up) and (tdown gt from_down)
       let tstop = tp - period
       let thr_up = -99
       let thr_down = 99

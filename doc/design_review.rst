@@ -174,7 +174,7 @@ Review of the strong-carrier change
      - Between 15 and 40 mV a rectifier scaled for 1 V gives too small a window, and REF follows 500 ns ringing for about 340 ns.
      - high
      - The note on pause sensing asks for k between 0.3 and 0.4 from 12 mV to 1 V on the envelope path before any clipping.
-     - Row ``ringing_edges`` at 12 to 1000 mV with 100 ns and 500 ns decays at every corner. The 30 mV and 1 V whole-circuit cases with 500 ns ringing are recorded runs.
+     - Row ``ringing_edges`` at 12 to 1000 mV with 100 ns and 500 ns decays at every corner, where the bench also prints W/A at the input-referred trip points (0.30 to 0.39 from 20 mV to 1 V). The 30 mV and 1 V whole-circuit cases with 500 ns ringing are recorded runs.
    * - PC2
      - Seven long holds and six tracking runs exceed 200 CPU minutes.
      - medium
@@ -213,7 +213,7 @@ The note on pause sensing was read against the specification by a reviewer who h
    * - SC1
      - A single follower or diode peak detector reads 0.18 A at 30 mV and 0.94 A at 1 V. Scaled for 1 V, the window at 50 mV is 5.7 to 7.5 mV against 5 mV of ringing, which then toggles SENSE for 147 to 284 ns with a 500 ns decay. Scaled for 50 mV, the threshold at 1 V lies beyond the clipped carrier.
      - high
-     - The window is bound on the true amplitude, 0.25 A to 0.8 A. A is the larger of two detectors, one on the coupled input and one behind a gain of eight.
+     - The window is bound on the true amplitude, 0.25 A to 0.8 A. A is read by two detectors, one on the coupled input and one behind a gain of eight, whose readings add on the threshold node.
      - Row ``ringing_edges`` at 30 and 50 mV (and the other amplitudes) at every corner and at the crossings.
    * - SC2
      - The offset budget sat on the comparator, whose offset shifts both thresholds together. What moves the ratio is the detector against its replica, and a 3 mV offset there at 20 mV lets the first ringing lobe add one SENSE edge.

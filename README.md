@@ -77,7 +77,7 @@ Every locked row is met at tt, ss_cold and ff_hot. The only figure outside its b
 |---|---|---|
 | `wh_bias` | `ip/wh_bias.spice` | Mirrors IBIAS to the pump, lock detector, VCO floor and limiter. The mirror gates stay on the input diode through PD and each copy is switched off at its drain, so every line settles within 0.1 us of PD's release |
 | `wh_limiter` | `ip/wh_limiter.spice` | 2 pF input coupling, two gain stages set by capacitor ratios, Schmitt whose window is a resistor and capacitor ratio about a replica-held reference |
-| `wh_sense` | `ip/wh_sense.spice` | Pause comparator on the unclipped carrier: a window switched by its own output, set by the larger of two follower peak detectors (one behind a gain of eight), each against its replica, with a floor near 5 mV; see `doc/sense.rst` |
+| `wh_sense` | `ip/wh_sense.spice` | Pause comparator on the unclipped carrier: a window switched by its own output, set by the sum of two follower peak detectors (one behind a gain of eight), each against its replica, with a floor; W/A 0.30 to 0.39 from 20 mV to 1 V (see `doc/sense.rst`) |
 | `wh_charge_pump` | `ip/wh_charge_pump.spice` | 1 uA, plus 3 uA by auxiliary switches while LOCKD is low, current steering with a replica node held at VCTRL, park divider tapped at VCTRL with its switches at the rails |
 | `wh_loop_filter` | `ip/wh_loop_filter.spice` | 50 kohm res_high_po, C1 = 151 pF and C2 = 0.6 pF cap_mim_m3_1 |
 | `wh_vco` | `ip/wh_vco.spice` | Degenerated V-I converter with a floor current, three differential current-steering stages, full-swing converter |
@@ -112,7 +112,7 @@ make test     # the unit tests, then signoff run signoff/wurren_hold.toml whole
 | `park` | deck | VCTRL parked through the real loop filter from either rail |
 | `loop_filter` | deck | `.ac` of the filter with the VCO input and 0.3 pF of wiring |
 | `pfd_reset` | deck | The gate netlist alone, REF from 1 ns before to 1 ns after CLKOUT: shortest PFD clear and refires |
-| `ringing` | deck | `wh_limiter` and `wh_sense` on one carrier at 12, 20, 30, 50, 100, 300 and 1000 mV, the carrier stopped at a falling zero crossing with in-phase ringing of 10% decaying in 100 ns and 500 ns: SENSE edges later than a quarter period, missed carrier periods, window ratio and envelope times; the 20 mV case over five mismatch samples |
+| `ringing` | deck | `wh_limiter` and `wh_sense` on one carrier at 12, 20, 30, 50, 100, 300 and 1000 mV, the carrier stopped at a falling zero crossing with in-phase ringing of 10% decaying in 100 ns and 500 ns: SENSE edges later than a quarter period, missed carrier periods, window ratio at the input-referred trip points and envelope times; the 20 mV case over five mismatch samples |
 | `sense_startup` | deck | `wh_sense` fed from `wh_bias` after PD falls with a 10 mV carrier: time to steady toggling, supply current |
 | `logic` | command | Icarus testbench of `rtl/wh_control.sv` with its reset test |
 | `flow` | command, `benches/flow_bench.py` | The logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5% derate |

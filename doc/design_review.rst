@@ -189,7 +189,7 @@ Review of the strong-carrier change
      - A deep card reply stops SENSE and freezes the pump for each loaded phase.
      - medium
      - The note on pause sensing keeps the window near k times the unloaded amplitude through a dip.
-     - Card-reply cases at 50% depth, 10 mV and 100 mV, as recorded runs of the whole circuit.
+     - Card-reply cases at 50% depth, 10 mV and 100 mV, as recorded runs of the whole circuit. SENSE keeps toggling in both, but at 10 mV ENABLE drops three times on the load's onset (``reply_enable_drops`` on the pending list).
    * - PC5
      - A window that follows the envelope inside REF's own Schmitt breaks the hysteresis row's reading.
      - medium

@@ -105,7 +105,7 @@ Crossings of the operating ranges
 Whole circuit: strong carriers, a rising crossing and a card reply
 ------------------------------------------------------------------
 
-``make -k recorded`` runs the hold bench on the whole circuit (schematic, SENSE driving the pause sampler) with the settings of each case, at the corners named, and writes ``build/recorded/CASE_AMPLITUDEmv_CORNER.txt``. These runs print transistor figures only, since the model's testbench knows the standard pause alone, so each ends with ``model_agreement`` not measured and make reports the target as failed; the rows below are read from the figures that the run printed. Each was run once, on 2026-12-23, from the commit that put SENSE in the top level, before the whole-circuit transients took trtol 1 (the failure note on a flip-flop flipped by the time step), so these runs used the default trtol 7.
+``make -k recorded`` runs the hold bench on the whole circuit (schematic, SENSE driving the pause sampler) with the settings of each case, at the corners named, and writes ``build/recorded/CASE_AMPLITUDEmv_CORNER.txt``. These runs print transistor figures only, since the model's testbench knows the standard pause alone, so each ends with ``model_agreement`` not measured and make reports the target as failed; the rows below are read from the figures that the run printed. Each was run once, on 2026-12-23, from commit 2797232 (SENSE with the window as built, trtol 1 in every whole-circuit transient, the VCTRL search one VCO a deck), with ``make -k -j7 recorded``. An earlier set, run before trtol 1 and before SENSE's last change, met every row it printed.
 
 - ``ring500``: the standard pause with in-phase ringing of 10% and a 500 ns decay at both edges, at 30 mV and 1 V.
 - ``rising``: the pause starts at a rising zero crossing of a 10 mV carrier, with the standard 100 ns ringing.
@@ -126,74 +126,74 @@ Whole circuit: strong carriers, a rising crossing and a card reply
      - tt
      - 60.2
      - 0
-     - 0.0252
+     - 0.0176
      - 8.16
-     - 0.0018
-     - 1.18
+     - 0.0011
+     - 1.14
    * - 500 ns ringing, 30 mV
      - ss_cold
-     - 61.2
+     - 61.4
      - 0
-     - 0.0131
+     - 0.0129
      - 8.17
-     - 0.0013
-     - 0.77
+     - 0.0007
+     - 0.82
    * - 500 ns ringing, 30 mV
      - ff_hot
-     - 59.1
+     - 58.9
      - 0
-     - 0.0124
-     - 8.15
-     - 0.0032
+     - 0.0176
+     - 8.14
+     - 0.0043
      - 1.14
    * - 500 ns ringing, 1 V
      - tt
      - 57.8
      - 0
-     - 0.0040
+     - 0.0033
      - 8.11
-     - 0.0136
-     - 0.10
+     - 0.0078
+     - 0.09
    * - 500 ns ringing, 1 V
      - ss_cold
      - 59.3
      - 0
-     - 0.0004
+     - 0.0036
      - 8.13
-     - 0.0150
+     - 0.0018
      - 0.14
    * - 500 ns ringing, 1 V
      - ff_hot
-     - 56.4
+     - 56.2
      - 0
-     - 0.0042
-     - 8.09
-     - 0.0120
-     - 0.24
+     - 0.0050
+     - 8.08
+     - 0.0099
+     - 0.11
    * - rising crossing, 10 mV
      - tt
      - 62.6
      - 0
-     - 0.0130
-     - 7.68
-     - 0.0014
-     - 0.20
-   * - rising crossing, 10 mV
-     - ss_cold
-     - 63.4
-     - 0
-     - 0.0043
-     - 7.69
-     - 0.0020
+     - 0.0064
+     - 7.67
+     - 0.0009
      - 0.15
    * - rising crossing, 10 mV
-     - ff_hot
-     - 60.9
+     - ss_cold
+     - 63.5
      - 0
-     - 0.0106
+     - 0.0076
+     - 7.69
+     - 0.0037
+     - 0.08
+   * - rising crossing, 10 mV
+     - ff_hot
+     - 60.7
+     - 0
+     - 0.0030
      - 7.65
-     - 0.0053
-     - 0.25
+     - 0.0039
+     - 0.08
 
 The card-reply runs print what a reply can upset: ENABLE falls during the reply, the CLKOUT frequency error over its last ten carrier periods, and the largest period deviation from 1 us before it to its end.
 
@@ -207,18 +207,18 @@ The card-reply runs print what a reply can upset: ENABLE falls during the reply,
      - Period deviation, %
    * - 50% reply, 10 mV
      - tt
-     - 0
-     - 0.148
-     - 0.43
+     - 3
+     - 0.062
+     - 0.40
    * - 50% reply, 100 mV
      - tt
      - 0
-     - 0.021
-     - 0.23
+     - 0.016
+     - 0.19
 
-ENABLE never fell during a 50% reply, and CLKOUT ended the reply within 0.15% at 10 mV and 0.02% at 100 mV.
+CLKOUT ended the reply within 0.062% at 10 mV and 0.016% at 100 mV. At 10 mV ENABLE fell three times, once in each subcarrier cycle at the onset of the load, and rose again about 1.1 us later. SENSE kept toggling through every dip, but at the onset its fall came 61 ns after CLKOUT's rise instead of 48 ns, past the CK falling edge near 55 ns that samples it, so two equal samples dropped ENABLE (see the failure note on the reply at 10 mV). The earlier SENSE, with a lower floor, gave no fall in the same case.
 
-Every case meets every row it prints. With 1 V and 500 ns ringing REF goes on toggling for about 2 us after the carrier stops, while SENSE stops at once, and ENABLE falls within 60 ns at every corner. With REF standing in for SENSE, the same case had ENABLE falling after 1153 ns at tt and 938 ns at ss_cold, with an early rise (an earlier run, before SENSE was connected).
+Every case meets every row it prints, and no early ENABLE rise is counted. With 1 V and 500 ns ringing REF goes on toggling for about 2 us after the carrier stops, while SENSE stops at once, and ENABLE falls within 60 ns at every corner. With REF standing in for SENSE, the same case had ENABLE falling after 1153 ns at tt and 938 ns at ss_cold, with an early rise (an earlier run, before SENSE was connected).
 
 Time step and solver
 --------------------

@@ -178,7 +178,7 @@ Review of the strong-carrier change
    * - PC2
      - Seven long holds and six tracking runs exceed 200 CPU minutes.
      - medium
-     - KLU and a carrier of delayed SIN sources in every transient, the two tracking runs side by side, a leaner logic. Not met: trtol 1 was then needed for correct flip-flop behaviour in the whole-circuit runs, and the clean-clone CI run took 70 minutes and 395 CPU minutes.
+     - KLU and a carrier of delayed SIN sources in every transient, the two tracking runs side by side, a leaner logic. The VCTRL search and the tuning table run one VCO a deck. Not met: trtol 1 was needed for correct flip-flop behaviour in the whole-circuit runs, and the clean-clone CI run took 56 minutes and 366 CPU minutes, most of it in the seven holds.
      - CI and CPU times in the README.
    * - PC3
      - Without PARK, leakage walks VCTRL to a rail during a long absence.

@@ -112,7 +112,7 @@ xpdr2 hr2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * f1 and f2 sit at the replica levels while SENSE is high and at the hold nodes while it is low,
 * so thr drops by the window on SENSE's rise. The levels lie anywhere from 0.2 V to 1.3 V, so the
 * gates are LVT in both halves.
-xcfb1 f1 thr sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xcfb1 f1 thr sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 ; direct share, sets the window at 300 mV to 1 V
 xt1hn h1 sbi f1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt1hp h1 si f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt1rn hr1 si f1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -41,8 +41,8 @@ set_false_path -hold -from [get_ports {PD LOCKD}]
 # Outputs drive the pump, the lock detector and the VCO buffer, which capture
 # nothing on a clock, so they get no output delay.
 
-# REF and SENSE are asynchronous to CK. SENSE and the REF toggle are each registered
-# once on CK falling, and the PFD resets cross between REF, CK and CLKOUT. SENSE
+# REF and SENSE are asynchronous to CK. The REF toggle is registered once on CK falling,
+# SENSE once on each CK edge, and the PFD resets cross between REF, CK and CLKOUT. SENSE
 # comes from the same carrier as REF, so it is timed against the REF clock. These
 # crossings are bound to a quarter CK period and have no hold check.
 set crossing [expr {$ck_period / 4.0}]

@@ -107,9 +107,15 @@ module wh_control (
     else    lockd_sync <= LOCKD;
 
   // PAUSE SAMPLER
-  // SENSE is registered once on CK falling edges, a quarter carrier period from the locked
-  // REF edges, and every decision below reads the registered samples only.
-  logic       sample, last_sample;
+  // SENSE follows REF's edges by 3 ns on a 1 V carrier to 27 ns in a card reply's dip at
+  // 10 mV, more than a quarter of a CK period, so no one CK edge stays clear of its edges.
+  // SENSE is therefore registered once on each CK edge, in one flip-flop per edge, and
+  // every decision reads the registered samples. The falling-edge samples come a quarter
+  // carrier period after the locked REF rises and the rising-edge samples at them, so one
+  // of the two streams keeps clear of SENSE's edges as long as SENSE stays high and low for
+  // more than half a CK period each. Two samples count as equal only when both streams'
+  // last two are, so the carrier counts as present while either stream alternates.
+  logic       sample, last_sample, rise_sample, last_rise_sample;
   logic       samples_equal, pair_valid;
   logic [2:0] valid_pairs;
 
@@ -117,7 +123,11 @@ module wh_control (
     if (PD) {sample, last_sample} <= 2'b00;
     else    {sample, last_sample} <= {SENSE, sample};
 
-  assign samples_equal = sample == last_sample;
+  always_ff @(posedge CK or posedge PD)
+    if (PD) {rise_sample, last_rise_sample} <= 2'b00;
+    else    {rise_sample, last_rise_sample} <= {SENSE, rise_sample};
+
+  assign samples_equal = sample == last_sample && rise_sample == last_rise_sample;
   assign pair_valid    = pair_closes & ~samples_equal;
 
   always_ff @(negedge CK or posedge PD)

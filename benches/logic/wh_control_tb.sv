@@ -17,6 +17,8 @@ module wh_control_tb;
   int   unknown_outputs = 0;
   bit   carrier_on = 1'b0;
   bit   sense_follows = 1'b1;          // SENSE is a copy of REF unless a case drives it
+  bit   sense_lagged = 1'b0;           // SENSE follows REF's rises and falls by these delays
+  real  rise_delay = 0.0, fall_delay = 0.0;
   real  ck_half = CK_HALF;
 
   always #(ck_half) CK = ~CK;
@@ -31,6 +33,10 @@ module wh_control_tb;
   end
 
   always @(REF) if (sense_follows) SENSE = REF;
+  always @(REF) if (sense_lagged) SENSE <= #(REF ? rise_delay : fall_delay) REF;
+
+  realtime last_ck_rise = 0;
+  always @(posedge CK) last_ck_rise = $realtime;
 
   task automatic check(input bit condition, input string what);
     if (!condition) begin
@@ -64,7 +70,8 @@ module wh_control_tb;
   endtask
 
   task automatic start_carrier_aligned;
-    // REF rises 0.2 ns after CLKOUT, as a locked loop leaves it.
+    // REF's timer runs from PD's first release and keeps its phase to CK throughout, so the
+    // carrier starts on REF's first timed edge after CLKOUT falls.
     @(posedge CLKOUT);
     #(REF_HALF - 0.2);
     carrier_on = 1'b1;
@@ -165,6 +172,53 @@ module wh_control_tb;
         SENSE = REF;
         wait_carrier_periods(12);
         check(ENABLE, $sformatf("ENABLE returns after SENSE follows REF again (offset %.2f ns)", offsets[index]));
+      end
+    end
+
+    // SENSE LAG BEHIND REF
+    // In the circuit SENSE follows REF's edges by 3 ns on a 1 V carrier to 27 ns in a card
+    // reply's dip at 10 mV, and in a dip its fall lags more than its rise. The lags below are
+    // taken from where a locked loop leaves REF's edges, 0.2 ns before CK rises, so 18.64 ns
+    // puts SENSE's edges on CK's falling edges; this bench's REF edges come elsewhere, and
+    // SENSE's delay behind them is worked out from CK. At every lag ENABLE rises and holds on
+    // the carrier, and falls two to three CK periods after SENSE's last edge in a pause. The
+    // skewed cases hold one stream's samples equal: SENSE high across two falling edges (rise
+    // 14.64, fall 22.64 ns, as in the dip) or across two rising edges (rise 0, fall 0.6 ns),
+    // and only the other stream keeps ENABLE high. The last case is the widest split measured
+    // in a dip (10 mV, ss_cold).
+    begin : lag
+      real     rise_lags[13], fall_lags[13], rise_lag, fall_lag;
+      realtime settled, delay, ref_from_ck;
+      @(posedge REF) ref_from_ck = $realtime - last_ck_rise;
+      rise_lags = '{0.0, 3.0, 9.4, 18.0, 18.64, 18.7, 25.0, 27.0, 30.0, 36.0, 14.64, 0.0, 10.4};
+      fall_lags = '{0.0, 3.0, 9.4, 18.0, 18.64, 18.7, 25.0, 27.0, 30.0, 36.0, 22.64, 0.6, 27.0};
+      foreach (rise_lags[index]) begin
+        rise_lag = rise_lags[index];
+        fall_lag = fall_lags[index];
+        rise_delay = rise_lag - 0.2 - ref_from_ck;
+        fall_delay = fall_lag - 0.2 - ref_from_ck;
+        if (rise_delay < 0) rise_delay += CK_PERIOD;
+        if (fall_delay < 0) fall_delay += CK_PERIOD;
+        sense_follows = 1'b0;
+        sense_lagged = 1'b1;
+        wait_carrier_periods(12);
+        settled = $realtime;
+        wait_carrier_periods(40);
+        check(ENABLE && enable_fall < settled,
+              $sformatf("ENABLE rises and holds with SENSE %.2f/%.2f ns behind REF", rise_lag, fall_lag));
+        stop_carrier_before_fall(pause_start);
+        #(500);
+        delay = enable_fall - sense_toggle;
+        check(!ENABLE && delay > 2 * CK_PERIOD - 0.005 && delay < 3 * CK_PERIOD + 0.005,
+              $sformatf("ENABLE falls %.2f ns after SENSE's last edge %.2f/%.2f ns behind REF", delay, rise_lag, fall_lag));
+        carrier_on = 1'b1;
+        wait_carrier_periods(12);
+        check(ENABLE, $sformatf("ENABLE returns with SENSE %.2f/%.2f ns behind REF", rise_lag, fall_lag));
+        sense_lagged = 1'b0;
+        #(40);
+        sense_follows = 1'b1;
+        SENSE = REF;
+        wait_carrier_periods(12);
       end
     end
 

@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CORNERS   = tt ss_cold ff_hot
 RECORDED  = build/recorded
 
-.PHONY: all logic test hold signoff recorded crossings clean
+.PHONY: all logic test hold signoff recorded crossings sense-lag clean
 
 all: hold
 
@@ -64,10 +64,22 @@ CROSSING_BENCHES = limiter_hysteresis limiter_noise startup loop_filter bias_set
 
 crossings: $(foreach corner,$(CROSSING_CORNERS),$(RECORDED)/crossings_$(corner).txt)
 
-$(RECORDED)/crossings_%.txt: | logic
+# Benches of benches/crossings.toml at the target's corner.
+define crossings_run
 	mkdir -p $(RECORDED)
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $* --out $(basename $@) > $@.log 2>&1; \
+	signoff sim $(CROSSINGS) $(1) --corner $* --out $(basename $@) > $@.log 2>&1; \
 	  status=$$?; mv $@.log $@; exit $$status
+endef
+
+$(RECORDED)/crossings_%.txt: | logic
+	$(call crossings_run,$(CROSSING_BENCHES))
+
+# SENSE LAG
+# The lag of SENSE's edges behind REF's at each corner, which the sampler's two streams must span.
+sense-lag: $(foreach corner,$(CORNERS),$(RECORDED)/sense_lag_$(corner).txt)
+
+$(RECORDED)/sense_lag_%.txt:
+	$(call crossings_run,sense_lag)
 
 clean:
 	rm -rf build

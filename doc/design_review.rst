@@ -136,8 +136,8 @@ The first whole circuit on transistors was read as at a design review, and its s
    * - RW4
      - REF reached seven flip-flops through the sample comparison with no register between.
      - medium
-     - SENSE is registered once on CK's falling edge, and every decision uses the registered samples.
-     - Logic bench cases that sweep SENSE across CK's falling edge.
+     - SENSE is registered once on each CK edge, in one flip-flop per edge, and every decision uses the registered samples. One edge alone was first taken, and the two streams came later, because SENSE's lag behind REF spans more than half a CK period (see the note on pause sensing).
+     - Logic bench cases that sweep SENSE across CK's falling edge and set SENSE's lag behind REF from 0 to 36 ns, with its rise and fall apart; planted fault ``sense_one_stream``.
    * - RW5
      - The model took limiter hysteresis and offset, the coupling time constant, pump leakage and park resistance as constants.
      - medium
@@ -178,7 +178,7 @@ Review of the strong-carrier change
    * - PC2
      - Seven long holds and six tracking runs exceed 200 CPU minutes.
      - medium
-     - KLU and a carrier of delayed SIN sources in every transient, the two tracking runs side by side, a leaner logic. The VCTRL search and the tuning table run one VCO a deck. Not met: trtol 1 was needed for correct flip-flop behaviour in the whole-circuit runs, and the clean-clone CI run took 56 minutes and 366 CPU minutes, most of it in the seven holds.
+     - KLU and a carrier of delayed SIN sources in every transient, the two tracking runs side by side, a leaner logic. The VCTRL search and the tuning table run one VCO a deck. Not met: trtol 1 was needed for correct flip-flop behaviour in the whole-circuit runs, and the clean-clone CI run took 60 minutes and 386 CPU minutes, most of it in the seven holds (56 and 366 before the second sample stream added two flip-flops to the logic).
      - CI and CPU times in the README.
    * - PC3
      - Without PARK, leakage walks VCTRL to a rail during a long absence.
@@ -189,7 +189,7 @@ Review of the strong-carrier change
      - A deep card reply stops SENSE and freezes the pump for each loaded phase.
      - medium
      - The note on pause sensing keeps the window near k times the unloaded amplitude through a dip.
-     - Card-reply cases at 50% depth, 10 mV and 100 mV, as recorded runs of the whole circuit. SENSE keeps toggling in both, but at 10 mV ENABLE drops three times on the load's onset (``reply_enable_drops`` on the pending list).
+     - Card-reply cases at 50% depth, 10 mV and 100 mV, as recorded runs of the whole circuit at tt, in which SENSE keeps toggling and ENABLE does not fall (with the two-stream sampler; the falling-edge stream alone dropped it three times at 10 mV). The lag bench's 50% dip at 10 mV misses one SENSE period at ss_cold, so the tolerated depth is left for the datasheet.
    * - PC5
      - A window that follows the envelope inside REF's own Schmitt breaks the hysteresis row's reading.
      - medium
@@ -230,3 +230,34 @@ The note on pause sensing was read against the specification by a reviewer who h
      - low
      - The ringing bench, the start-up bench and the block table name ``wh_sense``, and SENSE is loaded by a flip-flop input and 20 fF.
      - Row ``ringing_edges``; ``wh_sense`` is in the cell lists of the ringing, start-up and whole-circuit benches.
+
+Review of the two-stream sampler
+--------------------------------
+
+The change from one sample stream on CK's falling edge to one on each CK edge (see the note on pause sensing) was read against the specification and the plan by a reviewer who had no part in it, with scratch testbenches of the RTL in Icarus. No high-severity fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - SS1
+     - If SENSE stays high or low for less than half a CK period, all four samples of a carrier period read the same, and both streams see equal samples on a carrier that is present. A rise lag of 3 ns with a fall lag of 25 ns, and REF 3.2 ns ahead of CK's rise, dropped ENABLE on a steady carrier. The measured split is at most 16.7 ns, and REF runs 0.3 to 0.8 ns ahead.
+     - low
+     - The condition is stated in the note and the RTL comment. The claim that one stream keeps 9 ns at any lag holds only for equal lags, and is replaced by the margin at the measured extremes (at least 7 ns).
+     - Logic bench case at the widest measured split (rise 10.4, fall 27.0 ns); the lag bench (``make sense-lag``).
+   * - SS2
+     - The specification's outline and the plan have the falling edges alone sample SENSE, and two equal samples drop ENABLE.
+     - medium
+     - Kept as a recorded departure. The falling-edge samples stay as the outline has them, and the rising-edge samples are added because no single CK edge keeps clear of SENSE's 3 to 27 ns lag. The ENABLE rows bind the result.
+     - Rows ``enable_delay``, ``enable_delay_100mv``, ``enable_ringing`` and ``enable_return``; the recorded reply runs.
+
+Minor points of that review:
+
+- The falling-edge samples come a quarter period after REF's rises only, because REF's falls move with its duty. The lag bench takes SENSE's falls from half a period after REF's rise, so the table holds that.
+- The falling-edge stream alone keeps 5 ns at 10 mV at ff_hot, not 6 to 7 ns. The note gives 5 to 7.5 ns.
+- The reviewer checked with Icarus that ENABLE falls at the third CK falling edge after SENSE's last edge at equal lags from 0 to 37 ns and 13 split lags, with pauses at both crossings, that a lone SENSE pulse of 2 to 40 ns gives at most two valid pairs, that PD at 41 CK phases resets every sampler register, and that each sample is read only half a CK period or more after it is taken. The gate netlist, the flow and metastability were not part of that check.

@@ -37,7 +37,7 @@ Pause sensing
   The cause is common to every follower detector. Near its final value the hold charges with a time constant C nVt / I, where I is the hold's release current at the reading r, and a release to 1/e in 1 us allows I of at most 0.63 r C / 1 us. The last part of the attack therefore takes about nVt / r times the release time. At 300 mV the direct reading is about 110 mV, three times nVt, so a 1 us release leaves about 0.3 us for the attack's tail against the 148 ns of two periods. Meeting both needs gain ahead of the charging device (a feedback peak detector), or a slow hold charged through an amplifier from a fast detector.
 - **Window ratio wider than the note's aim.** The two detector readings add on the threshold node. The direct follower reads only about 0.1 A at 20 mV, while the amplified one runs into the rails above about 100 mV. The ringing bench first read W/A as thr 3 ns before SENSE's last edges, and gave 0.33 (ff_hot, 1 V) to 0.52 (ss_cold, 20 mV). Cfb2 was cut from 3.8 to 2.6 um against that figure (3.0 um gave up to 0.42 at 20 mV, 2.7 um up to 0.40 at ff_hot, 2.6 um 0.32 to 0.38).
 - **Window read after the comparator's delay.** That figure over-read at small amplitudes. At 20 mV SENSE follows the crossing by about 7 ns, and thr follows the input through the comparator pair's gate capacitance with a gain of about 0.15, so thr read near SENSE's edge carried part of the input's swing. The bench now reads thr where the coupled input crosses it, the input-referred trip point, searching from 10 ns after the SENSE edge before, because the comparator's kickback crosses the input for a moment at each edge (a search without that start printed 0.001 at 12 mV, ff_hot). With that first search, the 2.6 um design gave 0.12 to 0.30, with 0.13 at 20 mV (tt), and the ringing at 20 mV was kept out only by the comparator's delay. Cfb2 at 3.8 um gave 0.26 to 0.39, and 4.0 um 0.30 to 0.42 at tt. The shape, low at 20 to 30 mV and high at 100 mV, comes from the amplified follower's deficit of about 60 mV at small readings, so Rdelta was lengthened from 28 to 40 squares, which lifts the amplified reading by 15 mV at every amplitude and counts most at 20 to 50 mV. With Cfb1 at 12.7 um and Cfb2 at 3.75 um W/A is 0.31 to 0.39 (tt), 0.31 to 0.37 (ss_cold) and 0.30 to 0.39 (ff_hot) from 20 mV to 1 V, and 0.299 to 0.348 at 20 mV over five mismatch samples (``signoff sim signoff/wurren_hold.toml ringing``, 2026-12-23). At the crossings it reads 0.26 (ss_cold, passives low) to 0.42 (ff_cold), because the floor lift and the holds' release are resistor drops that follow the resistor corner (with the passives low the ratio falls at 20 mV and at 1 V), and the followers' deficit, a few nVt, shrinks in the cold (ff_cold reads 0.42 at 100 and 300 mV). So the ratio stays open after three attempts (Cfb2 against the first figure, Cfb2 at the trip points, the floor lift with both capacitors), and the note's bound of 0.25 to 0.8 holds everywhere. A lift set by a current ratio, or a detector with gain ahead of its charging device, would narrow it.
-- **ENABLE dropped by a card reply at 10 mV (open).** With the window as built, the recorded 50% reply at 10 mV (tt) dropped ENABLE three times, once at the onset of each loaded half of the subcarrier, for about 1.1 us each, and CLKOUT still ended within 0.062%. SENSE kept toggling. In steady state it rises 12 ns and falls 48 ns after CLKOUT's rise, and the CK falling edges that sample it come near 18 and 55 ns, so the margin is 6 to 7 ns. At 10 mV the floor sets the window, and when the carrier halves the comparator's overdrive falls, so the first loaded fall came at 61 ns and the sample near 55 ns read high twice. The SENSE of the previous recorded set gave no drop. Attempt 1: Rdelta back to 28 squares (the lower floor) still gave three drops and a 0.063% error at the end, with W/A at 20 mV down to 0.27 (tt), so the floor lift is not the cause. Not traced further: the later changes to SENSE also lengthened its first output inverter and slowed the amplified detector, and either may have moved SENSE's edges towards the sampling edge. Not yet mended. Sampling SENSE midway between its edges, or a floor that scales down with a dip, would keep the margin.
+- **ENABLE dropped by a card reply at 10 mV.** The recorded 50% reply at 10 mV (tt) dropped ENABLE three times, for about 1.1 us in each subcarrier cycle, while CLKOUT still ended within 0.062%. SENSE kept toggling. On the steady carrier it rose 12 ns and fell 48 ns after CLKOUT's rise, and the CK falling edges that sampled it came near 18 and 55 ns, so the margin was 6 to 7 ns. In every loaded half its fall came 58 to 61 ns after CLKOUT's rise, so the sample near 55 ns read high twice in a row. In a dip the window is still the unloaded one, so the comparator's overdrive falls and SENSE's fall lags REF's phase by up to 24 ns (tt) and 27 ns (ss_cold), against 12 ns on the steady carrier. Over 5 mV to 1 V and the dips the lag bench measures 3 to 27 ns, more than half a CK period, so no single CK edge stays clear of SENSE's edges. A lower floor (Rdelta back to 28 squares) still gave three drops. Which of SENSE's later changes had moved its steady lag since the earlier recorded set, which gave no drop, was not traced; with 6 to 7 ns of margin, any of them could have done it. Fixed in the logic, as the note on pause sensing describes: SENSE is registered once on each CK edge, and ENABLE falls only when both streams see equal samples. The same reply then gave no ENABLE fall. The pump now runs through the reply, and the loop follows REF's own lag, which grows by up to 5.7 ns in each loaded half (the limiter is slower at 5 mV), so CLKOUT's frequency swings by about 0.27% at the subcarrier rate and ended the reply 0.144% off.
 - **Six direct replica copies failed a mismatch sample.** Two of the eight replica copies were removed to save 1.2 uA, and sample 2 at 20 mV then counted one late edge in both ringing cases. The replica keeps eight copies.
 - **Supply over 45 uA at ff_hot.** The block drew 53.4 uA at ff_hot with a 10 mV carrier. About 5 uA of it was through current in the first output inverter, whose input o2 crosses mid-rail slowly, and about 5 uA was the amplified detector's sinks and replica. The inverter is now 1 um long and the amplified detector runs at a quarter of its current, which gives 44.5 uA at ff_hot, 40.4 uA at tt and 37.7 uA at ss_cold. A mid-rail divider of twice the resistance saved another 1.4 uA, but vb then settled so slowly that SENSE at ss_cold did not find eight good periods within the start-up bench's 180 edges.
 - **Window read while SENSE switched.** The first ringing bench read the threshold node at the carrier's last peak, while the comparator was still switching, and printed windows near zero. It read 3 ns before SENSE's last edges after that, and reads at the trip points now.

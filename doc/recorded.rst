@@ -6,7 +6,7 @@ These runs are too long for CI, or only needed once before the corners are close
 Crossings of the operating ranges
 ---------------------------------
 
-``make -k crossings`` runs each block's short benches at five extra corners of ``benches/crossings.toml``: the crossings of process, supply and temperature that the three sign-off corners leave out, and the passives' corner against the transistors'. The hysteresis rows also ran their 20 mismatch samples at each of these corners. Every locked row and every project row of these benches was met at every crossing. The SENSE rows were run again at the crossings after SENSE's last change (``signoff sim benches/crossings.toml ringing sense_startup --corner CORNER``, 2026-12-23, schematic), and the stretch row ``sense_supply`` (45 uA) is now met at every crossing. SENSE's window ratio, read at the input-referred trip points, leaves the aimed 0.3 to 0.4 at three crossings (0.26 with the passives low at ss_cold, 0.27 at ss_hot, 0.42 at ff_cold), while every ringing row is met. The other rows are from the earlier crossings run, whose blocks have not changed since.
+``make -k crossings`` runs each block's short benches at five extra corners of ``benches/crossings.toml``: the crossings of process, supply and temperature that the three sign-off corners leave out, and the passives' corner against the transistors'. The hysteresis rows also ran their 20 mismatch samples at each of these corners. Every locked row and every project row of these benches was met at every crossing. The SENSE rows were run again at the crossings after SENSE's last change (``signoff sim benches/crossings.toml ringing sense_startup --corner CORNER``, 2026-12-23, schematic), and the stretch row ``sense_supply`` (45 uA) is now met at every crossing. SENSE's window ratio, read at the input-referred trip points, leaves the aimed 0.3 to 0.4 at three crossings (0.26 with the passives low at ss_cold, 0.27 at ss_hot, 0.42 at ff_cold), while every ringing row is met. The PFD rows were run again on the gate netlist of the two-stream sampler (``signoff sim benches/crossings.toml pfd_reset --corner CORNER``, 2026-12-23, commit 63f5f0f) and gave the same figures to the digits shown. The other rows are from the earlier crossings run, whose blocks have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ Crossings of the operating ranges
 Whole circuit: strong carriers, a rising crossing and a card reply
 ------------------------------------------------------------------
 
-``make -k recorded`` runs the hold bench on the whole circuit (schematic, SENSE driving the pause sampler) with the settings of each case, at the corners named, and writes ``build/recorded/CASE_AMPLITUDEmv_CORNER.txt``. These runs print transistor figures only, since the model's testbench knows the standard pause alone, so each ends with ``model_agreement`` not measured and make reports the target as failed; the rows below are read from the figures that the run printed. Each was run once, on 2026-12-23, from commit 2797232 (SENSE with the window as built, trtol 1 in every whole-circuit transient, the VCTRL search one VCO a deck), with ``make -k -j7 recorded``. An earlier set, run before trtol 1 and before SENSE's last change, met every row it printed.
+``make -k recorded`` runs the hold bench on the whole circuit (schematic, SENSE driving the pause sampler) with the settings of each case, at the corners named, and writes ``build/recorded/CASE_AMPLITUDEmv_CORNER.txt``. These runs print transistor figures only, since the model's testbench knows the standard pause alone, so each ends with ``model_agreement`` not measured and make reports the target as failed; the rows below are read from the figures that the run printed. Each was run once, on 2026-12-23, with ``make -k -j7`` on the named targets from the tree of commit 63f5f0f (the two-stream sampler; SENSE as built, trtol 1 in every whole-circuit transient). The set before it, with the falling-edge sampler alone (commit 2797232), met every row it printed as well, and gave the three ENABLE falls of the reply at 10 mV recorded below.
 
 - ``ring500``: the standard pause with in-phase ringing of 10% and a 500 ns decay at both edges, at 30 mV and 1 V.
 - ``rising``: the pause starts at a rising zero crossing of a 10 mV carrier, with the standard 100 ns ringing.
@@ -124,75 +124,75 @@ Whole circuit: strong carriers, a rising crossing and a card reply
      - Period deviation, % (5)
    * - 500 ns ringing, 30 mV
      - tt
-     - 60.2
+     - 60.3
      - 0
-     - 0.0176
+     - 0.0184
      - 8.16
      - 0.0011
      - 1.14
    * - 500 ns ringing, 30 mV
      - ss_cold
-     - 61.4
+     - 61.5
      - 0
-     - 0.0129
-     - 8.17
-     - 0.0007
-     - 0.82
+     - 0.0124
+     - 8.18
+     - 0.00003
+     - 0.78
    * - 500 ns ringing, 30 mV
      - ff_hot
-     - 58.9
+     - 59.0
      - 0
-     - 0.0176
+     - 0.0178
      - 8.14
-     - 0.0043
-     - 1.14
+     - 0.0040
+     - 1.15
    * - 500 ns ringing, 1 V
      - tt
-     - 57.8
+     - 57.9
      - 0
-     - 0.0033
+     - 0.0008
      - 8.11
-     - 0.0078
-     - 0.09
+     - 0.0071
+     - 0.08
    * - 500 ns ringing, 1 V
      - ss_cold
-     - 59.3
+     - 59.5
      - 0
-     - 0.0036
+     - 0.0015
      - 8.13
-     - 0.0018
-     - 0.14
+     - 0.0048
+     - 0.09
    * - 500 ns ringing, 1 V
      - ff_hot
-     - 56.2
+     - 56.3
      - 0
-     - 0.0050
+     - 0.0031
      - 8.08
-     - 0.0099
-     - 0.11
+     - 0.0098
+     - 0.12
    * - rising crossing, 10 mV
      - tt
-     - 62.6
+     - 62.7
      - 0
-     - 0.0064
-     - 7.67
-     - 0.0009
+     - 0.0058
+     - 7.68
+     - 0.0012
      - 0.15
    * - rising crossing, 10 mV
      - ss_cold
-     - 63.5
+     - 63.7
      - 0
-     - 0.0076
+     - 0.0064
      - 7.69
-     - 0.0037
-     - 0.08
+     - 0.0023
+     - 0.07
    * - rising crossing, 10 mV
      - ff_hot
-     - 60.7
+     - 60.8
      - 0
-     - 0.0030
+     - 0.0022
      - 7.65
-     - 0.0039
+     - 0.0037
      - 0.08
 
 The card-reply runs print what a reply can upset: ENABLE falls during the reply, the CLKOUT frequency error over its last ten carrier periods, and the largest period deviation from 1 us before it to its end.
@@ -207,16 +207,21 @@ The card-reply runs print what a reply can upset: ENABLE falls during the reply,
      - Period deviation, %
    * - 50% reply, 10 mV
      - tt
-     - 3
-     - 0.062
+     - 0
+     - 0.144
      - 0.40
    * - 50% reply, 100 mV
      - tt
      - 0
-     - 0.016
-     - 0.19
+     - 0.017
+     - 0.20
+   * - 50% reply, 10 mV, falling-edge samples alone (commit 2797232)
+     - tt
+     - 3
+     - 0.062
+     - 0.40
 
-CLKOUT ended the reply within 0.062% at 10 mV and 0.016% at 100 mV. At 10 mV ENABLE fell three times, once in each subcarrier cycle at the onset of the load, and rose again about 1.1 us later. SENSE kept toggling through every dip, but at the onset its fall came 61 ns after CLKOUT's rise instead of 48 ns, past the CK falling edge near 55 ns that samples it, so two equal samples dropped ENABLE (see the failure note on the reply at 10 mV). The earlier SENSE, with a lower floor, gave no fall in the same case.
+With the two-stream sampler ENABLE stays high through the reply at 10 mV and at 100 mV. With the falling-edge samples alone ENABLE fell three times at 10 mV, once in each subcarrier cycle, for about 1.1 us each, because SENSE's fall came 58 to 61 ns after CLKOUT's rise in each loaded half, past the CK falling edge near 55 ns (see the failure note on the reply at 10 mV and the note on pause sensing). Now that the pump runs through the reply, the loop follows REF's own lag, which grows by up to 5.7 ns in each loaded half because the limiter is slower at 5 mV. CLKOUT's frequency, averaged over 0.3 us, then swings between -0.27% and +0.17% at the subcarrier rate, and ended the reply 0.144% off at 10 mV. The reply was recorded at tt only. The lag bench's 50% dip at 10 mV misses one SENSE period at ss_cold, where ENABLE would fall once.
 
 Every case meets every row it prints, and no early ENABLE rise is counted. With 1 V and 500 ns ringing REF goes on toggling for about 2 us after the carrier stops, while SENSE stops at once, and ENABLE falls within 60 ns at every corner. With REF standing in for SENSE, the same case had ENABLE falling after 1153 ns at tt and 938 ns at ss_cold, with an early rise (an earlier run, before SENSE was connected).
 

@@ -19,12 +19,55 @@ SENSE is a block of its own, ``wh_sense``, placed beside the limiter and fed fro
 Sampling
 --------
 
-The logic registers SENSE once on CK's falling edge, and every decision of the sampler uses registered samples. Two equal samples in a row drop ENABLE while LOCKD is high. REF's edges still clock the PFD and restart the no-carrier count.
+The locked loop leaves REF's rising edges within about a nanosecond of CLKOUT's (0.3 to 0.8 ns ahead in the recorded reply run at tt), which are CK's rising edges, and CK's falling edges come a quarter carrier period later. SENSE does not switch on REF's edges. It follows them by the time the carrier takes to cross the window and by the comparator's delay, which grows as the overdrive falls. The table gives the lag of SENSE's rises behind REF's rise, and of its falls behind the moment half a period later, from the limiter-only lag bench (``make sense-lag``, schematic). Both are taken from REF's phase before the reply, because the loop follows REF's own lag in a dip only slowly. In a dip the window is still the unloaded one, so the lag grows, and the fall lags more than the rise.
+
+.. list-table:: SENSE lag behind REF (ns), steady carrier and through a 50% dip (``make sense-lag``, 2026-12-23, commit 63f5f0f)
+   :header-rows: 1
+
+   * - Carrier
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 V
+     - 4.2 to 7.2, dip 3.7 to 9.3
+     - 3.5 to 7.7, dip 3.2 to 9.4
+     - 4.8 to 7.3, dip 4.5 to 9.7
+   * - 100 mV
+     - 4.3 to 6.9, dip 3.7 to 10.7
+     - 4.5 to 8.3, dip 4.0 to 12.1
+     - 4.3 to 6.3, dip 3.8 to 9.8
+   * - 20 mV
+     - 9.2 to 10.8, dip 8.8 to 15.7
+     - 8.6 to 10.5, dip 8.2 to 15.6
+     - 10.0 to 11.9, dip 9.5 to 17.3
+   * - 10 mV
+     - 11.9 to 12.1, dip 11.4 to 23.8
+     - 11.3 to 11.6, dip 10.4 to 27.1
+     - 12.5 to 14.2, dip 11.7 to 23.6
+   * - 5 mV
+     - 12.5 to 16.5
+     - 12.3 to 18.1
+     - 15.2 to 15.9
+
+The lag spans 3 to 27 ns, more than a CK half period (18.4 ns), so neither CK edge stays clear of SENSE's edges at every amplitude. Samples on CK's falling edges alone keep 5 to 7.5 ns at 10 mV (5 ns at ff_hot), and a 50% card reply at 10 mV moved SENSE's fall past them, so the sample read high twice and ENABLE fell (``doc/failures.rst``). Samples on CK's rising edges alone would keep only 2.5 to 4 ns on a 1 V carrier. The logic therefore registers SENSE once on each CK edge, in one flip-flop per edge, and every decision uses the registered samples. Two samples count as equal only when the last two of both streams are, and a pair is valid when either stream's pair differs.
+
+The two streams lie 18.4 ns apart. When SENSE's rise and fall lag alike, one of them samples at least 9 ns from SENSE's edges at any lag. A dip pulls the two apart, by up to 16.7 ns at 10 mV (ss_cold), and the falling-edge stream may then read SENSE high twice while the rising-edge stream still alternates. Taking each row's extremes with REF 0.7 ns ahead of CK's rise, the better stream keeps at least 7 ns at every amplitude and corner in the table (7.1 ns in the 100 mV dip at ss_cold). The streams fail together only if SENSE stays high or low for less than half a CK period, which needs its rise and fall to lag apart by more than 18.4 ns, or if SENSE misses a period. It does miss one in the 10 mV dip at ss_cold, at the first loaded half (34 rises where 35 are due), so there ENABLE would fall once. The tolerated depth of a reply therefore goes in the datasheet.
+
+The specification's outline has the VCO's falling edges sample the carrier, twice per carrier period, and two equal samples drop ENABLE. The falling-edge samples are kept as the outline has them, and the rising-edge samples are added, so two equal falling-edge samples drop ENABLE only when the rising-edge samples agree. Every ENABLE row is still met, within 0.15 ns of its one-stream figure in the clean-clone CI runs at 59e42f9 and 28a44c1, because the pause's ENABLE fall is set by the falling-edge stream, as shown below.
+
+- While LOCKD is high, two equal samples in a row (in both streams) drop ENABLE, and eight valid pairs in a row raise it.
+- In a pause SENSE stops, both streams read constant, and ENABLE falls at the third CK falling edge after SENSE's last edge, as with one stream, because the rising-edge stream has its two equal samples half a CK period sooner.
+- Ringing that stays inside the window leaves SENSE still, so it holds both streams constant, as before.
+- SENSE is asynchronous to CK. Each sample is read by the decisions half a CK period or more after it was taken, and no other flip-flop samples SENSE.
+
+REF's edges still clock the PFD and restart the no-carrier count.
 
 Checks
 ------
 
 - A ringing bench of ``wh_limiter`` and ``wh_sense`` on one carrier at 12, 20, 30, 50, 100, 300 and 1000 mV, with 100 ns and 500 ns ringing decays, counts SENSE edges later than a quarter carrier period after the first missing edge. SENSE is loaded by a flip-flop input and 20 fF. It runs at every corner in CI, and any case that still counts an edge is listed.
+- The lag bench (``make sense-lag``, outside CI) prints the earliest and latest lag of SENSE's rises and falls behind REF's phase on a steady carrier and through a 50% reply, from 5 mV to 1 V, at tt, ss_cold and ff_hot.
+- The logic bench sets SENSE's lag behind a locked REF from 0 to 36 ns, with rise and fall apart as in a dip, and checks that ENABLE rises and holds and falls two to three CK periods after SENSE's last edge in a pause. The planted fault ``sense_one_stream``, which leaves the rising-edge stream out, fails it.
 - The start-up bench and the bias settling bench include ``wh_sense``.
 - The hold bench's 100 mV rows (``enable_delay_100mv``, ``enable_ringing``) bind ENABLE's fall and the absence of early rises on the whole circuit.
 - The 30 mV and 1 V whole-circuit cases with 500 ns ringing, the pause at a rising crossing and the card reply are recorded make targets.

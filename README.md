@@ -1,12 +1,12 @@
 # WURREN-HOLD
 
-WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcontroller with an ISO/IEC 14443 Type A contactless interface. It recovers the reader's carrier clock with no crystal and no local reference, and keeps it within 0.6% through the 3 us pauses of 100% ASK. It is a charge-pump PLL whose VCO runs at 27.12 MHz and is halved for the output. The VCO's falling edges sample the carrier a quarter period away from the locked reference edges, through a comparator (SENSE) whose window follows the carrier's envelope, so a missing carrier edge is seen within a quarter period and the tank's ringing after the carrier stops is not taken for carrier. Two equal samples in a row drop ENABLE, which holds the phase-frequency detector in reset and freezes the pump, and eight valid sample pairs in a row raise it again.
+WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcontroller with an ISO/IEC 14443 Type A contactless interface. It recovers the reader's carrier clock with no crystal and no local reference, and keeps it within 0.6% through the 3 us pauses of 100% ASK. It is a charge-pump PLL whose VCO runs at 27.12 MHz and is halved for the output. Both edges of the VCO sample a comparator (SENSE) whose window follows the carrier's envelope, so a missing carrier edge is seen within a quarter period and the tank's ringing after the carrier stops is not taken for carrier. SENSE follows the carrier by 3 to 27 ns over amplitude, corner and a card reply's dips, and one of the two sample streams, 18.4 ns apart, always lies clear of its edges. Two equal samples in a row in both streams drop ENABLE, which holds the phase-frequency detector in reset and freezes the pump, and eight valid sample pairs in a row raise it again.
 
 ```
  RFIN ─1k─┬─▶ wh_limiter ──REF────▶┌────────── wh_control (sky130_fd_sc_hd) ───────────┐
           └─▶ wh_sense ────SENSE──▶│ PFD on REF, held in reset while ENABLE=0 ─▶ UP, DN│
           ┌──────── CK 27.12 MHz ─▶│ divide by 2 ─▶ CLKOUT                             │─▶ CLKOUT, ENABLE
-          │                        │ SENSE sampled on CK falling, no-carrier count     │
+          │                        │ SENSE sampled on both CK edges, no-carrier count  │
           │                        │ RELOCK and PARK after a long freeze               │
           │                        └─────┬──────UP,DN,PARK─────┬──ERR, RELOCK──────────┘
           │                              ▼                     ▼
@@ -16,48 +16,48 @@ WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcon
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-23 (commit 59e42f9; see Run times), which ended SIGNOFF PASS. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
+Every figure below is from the schematic (no block is drawn yet), from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-24 (commit 28a44c1; see Run times), which ended SIGNOFF PASS. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Pause error, 10 mV, last ten periods | at most 0.6 % | 0.0191 | 0.0126 | 0.0195 | schematic |
-| Pause error at typical, 10 mV (stretch) | at most 0.34 % | 0.0191 |  |  | schematic |
-| Pause error, 8 mV (stretch) | at most 0.6 % | 0.0195 |  |  | schematic |
-| ENABLE delay after the first missing edge, 10 mV | at most 150 ns | 62.56 | 63.49 | 60.77 | schematic |
-| ENABLE delay, 100 mV | at most 150 ns | 61.10 | 61.37 | 60.42 | schematic |
+| Pause error, 10 mV, last ten periods | at most 0.6 % | 0.01834 | 0.01346 | 0.01882 | schematic |
+| Pause error at typical, 10 mV (stretch) | at most 0.34 % | 0.01834 |  |  | schematic |
+| Pause error, 8 mV (stretch) | at most 0.6 % | 0.01885 |  |  | schematic |
+| ENABLE delay after the first missing edge, 10 mV | at most 150 ns | 62.66 | 63.63 | 60.84 | schematic |
+| ENABLE delay, 100 mV | at most 150 ns | 61.18 | 61.52 | 60.49 | schematic |
 | ENABLE early rises, 10 mV and 100 mV | at most 0 rises | 0 | 0 | 0 | schematic |
-| ENABLE return after the carrier, 10 mV | at most 12 periods | 8.19 | 8.2 | 8.17 | schematic |
-| Locked start residual | at most 0.03 % | 0.00505 | 0.00283 | 0.00524 | schematic |
-| Lock error before the pause, typical | at most 0.1 % | 0.000714 |  |  | schematic |
-| Lock error before the pause | at most 0.1 % | 0.000714 | 0.0041 | 0.00325 | schematic |
-| Largest period deviation | at most 5 % | 1.14 | 0.781 | 1.14 | schematic |
-| Limiter hysteresis | 3 to 7 mV | 4.76 | 4.28 | 5.75 | schematic |
-| Limiter hysteresis, 20 mismatch samples | 3 to 7 mV | 4.65 to 4.98 |  |  | schematic |
+| ENABLE return after the carrier, 10 mV | at most 12 periods | 8.195 | 8.204 | 8.17 | schematic |
+| Locked start residual | at most 0.03 % | 0.00478 | 0.003392 | 0.005173 | schematic |
+| Lock error before the pause, typical | at most 0.1 % | 0.00145 |  |  | schematic |
+| Lock error before the pause | at most 0.1 % | 0.00145 | 0.001478 | 0.003668 | schematic |
+| Largest period deviation | at most 5 % | 1.134 | 0.8054 | 1.135 | schematic |
+| Limiter hysteresis | 3 to 7 mV | 4.758 | 4.28 | 5.753 | schematic |
+| Limiter hysteresis, 20 mismatch samples | 3 to 7 mV | 4.647 to 4.979 |  |  | schematic |
 | Limiter noise, 1 to 100 MHz, source included | at most 250 uVrms | 120.5 | 98.41 | 146.5 | schematic, .noise |
-| Limiter start-up after PD | at most 10 us | 1.66 | 1.96 | 1.29 | schematic |
-| VCO start-up after PD, lowest VCTRL | at most 2 us | 0.021 | 0.027 | 0.021 | schematic |
-| Loop filter C1/C2 with VCO input and wiring | at least 100 | 164.6 | 170.3 | 158.0 | schematic, .ac |
-| Supply current while tracking | at most 450 uA | 274.8 |  |  | schematic |
+| Limiter start-up after PD | at most 10 us | 1.664 | 1.96 | 1.295 | schematic |
+| VCO start-up after PD, lowest VCTRL | at most 2 us | 0.02101 | 0.02705 | 0.02101 | schematic |
+| Loop filter C1/C2 with VCO input and wiring | at least 100 | 164.6 | 170.3 | 158 | schematic, .ac |
+| Supply current while tracking | at most 450 uA | 276.6 |  |  | schematic |
 | Lock time, field-on to LOCKD (model) | at most 100 us | 15.77 | 37.07 | 25.08 | model |
 | Phase margin, 1 uA and 4 uA (model) | at least 50 deg | 74.63 | 75.44 | 74.85 | model |
-| Model against transistors, end of pause | at most 0.2 % | 0.00199 | 0.000746 | 0.00643 | model and schematic |
+| Model against transistors, end of pause | at most 0.2 % | 0.001234 | 0.001602 | 0.005727 | model and schematic |
 | Logic bench failures | at most 0 failures | 0 |  |  | Icarus, RTL |
 | Unknown outputs after reset | at most 0 outputs | 0 |  |  | Icarus, RTL |
-| Logic setup slack, slow corner, 5% derate | at least 0 ns | 7.52 |  |  | routed logic |
-| Logic hold slack, fast corner, 5% derate | at least 0 ns | 0.157 |  |  | routed logic |
+| Logic setup slack, slow corner, 5% derate | at least 0 ns | 7.471 |  |  | routed logic |
+| Logic hold slack, fast corner, 5% derate | at least 0 ns | 0.167 |  |  | routed logic |
 | Logic routing, DRC and antenna violations | at most 0 violations | 0 |  |  | routed logic |
-| Pull-in from 20 mV either side (project row) | at most 0.25 % | 0.0849 | 0.0683 | 0.111 | schematic |
+| Pull-in from 20 mV either side (project row) | at most 0.25 % | 0.08347 | 0.07645 | 0.1342 | schematic |
 | PFD refires without a clock edge (project row) | at most 0 pulses | 0 | 0 | 0 | gate netlist on transistors |
-| Shortest PFD clear (project row) | at least 0.45 ns | 0.658 | 1.11 | 0.477 | gate netlist on transistors |
-| Bias line settling after PD (project row) | at most 0.1 us | 0.0558 | 0.0544 | 0.0575 | schematic |
+| Shortest PFD clear (project row) | at least 0.45 ns | 0.6587 | 1.105 | 0.476 | gate netlist on transistors |
+| Bias line settling after PD (project row) | at most 0.1 us | 0.05577 | 0.05437 | 0.05746 | schematic |
 | VCTRL to its park level from either rail (project row) | at most 100 us | 63.98 | 74.94 | 52.78 | schematic |
 | Late SENSE edges, 12 mV to 1 V, 100 and 500 ns ringing (project row) | at most 0 edges | 0 | 0 | 0 | schematic |
 | Ringing cases with SENSE missing a carrier period (project row) | at most 0 cases | 0 | 0 | 0 | schematic |
-| SENSE start-up after PD, 10 mV (project row) | at most 10 us | 6.62 | 4.98 | 5.89 | schematic |
-| SENSE supply current (project row, stretch) | at most 45 uA | 40.44 | 37.70 | 44.52 | schematic |
+| SENSE start-up after PD, 10 mV (project row) | at most 10 us | 6.622 | 4.975 | 5.885 | schematic |
+| SENSE supply current (project row, stretch) | at most 45 uA | 40.44 | 37.7 | 44.52 | schematic |
 | Late SENSE edges at 20 mV, 5 mismatch samples (project row) | at most 0 edges | 0 |  |  | schematic |
 
-Every locked row and every project row is met at tt, ss_cold and ff_hot, the stretch rows included. The whole circuit locks to a 10 mV carrier, drops ENABLE 60 to 64 ns after the first missing edge at 10 mV and 100 mV, holds CLKOUT within 0.02% through the pause at every corner and raises ENABLE again 8.2 periods after the carrier returns. SENSE draws 37.7 to 44.5 uA, and the macro 274.8 uA while tracking at tt against 450 uA. Two design targets of SENSE stay open on the pending list (the window ratio at the crossings and in one mismatch sample, and the envelope's rise and decay times), and a recorded card reply at 10 mV drops ENABLE on the load's onset. The cases run outside CI (500 ns ringing at 30 mV and 1 V, a pause at a rising crossing, a card reply, the crossings of the operating ranges) are in `doc/recorded.rst`. The VCO's jitter is not estimated yet, and no block is drawn, so no figure comes from an extracted layout.
+Every locked row and every project row is met at tt, ss_cold and ff_hot, the stretch rows included. The whole circuit locks to a 10 mV carrier, drops ENABLE 60 to 64 ns after the first missing edge at 10 mV and 100 mV, holds CLKOUT within 0.02% through the pause at every corner and raises ENABLE again 8.2 periods after the carrier returns. SENSE draws 37.7 to 44.5 uA, and the macro 276.6 uA while tracking at tt against 450 uA. Two design targets of SENSE stay open on the pending list (the window ratio at the crossings and in one mismatch sample, and the envelope's rise and decay times). A recorded 50% card reply keeps ENABLE high at 10 mV and 100 mV (tt), since the sampler reads SENSE on both CK edges. The cases run outside CI (500 ns ringing at 30 mV and 1 V, a pause at a rising crossing, a card reply, the crossings of the operating ranges) are in `doc/recorded.rst`. The VCO's jitter is not estimated yet, and no block is drawn, so no figure comes from an extracted layout.
 
 ## Ports
 
@@ -82,7 +82,7 @@ Every locked row and every project row is met at tt, ss_cold and ff_hot, the str
 | `wh_loop_filter` | `ip/wh_loop_filter.spice` | 50 kohm res_high_po, C1 = 151 pF and C2 = 0.6 pF cap_mim_m3_1 |
 | `wh_vco` | `ip/wh_vco.spice` | Degenerated V-I converter with a floor current, three differential current-steering stages, full-swing converter |
 | `wh_lock_detector` | `ip/wh_lock_detector.spice` | 1 pF integrated by ERR against a 0.1 uA discharge, Schmitt output |
-| `wh_control` | `rtl/wh_control.sv` | Divider, PFD whose clear a C-element holds until both flip-flops are low, SENSE sampler registered once on CK falling, no-carrier count, RELOCK and PARK, synthesised to sky130_fd_sc_hd |
+| `wh_control` | `rtl/wh_control.sv` | Divider, PFD whose clear a C-element holds until both flip-flops are low, SENSE sampler registered once on each CK edge, no-carrier count, RELOCK and PARK, synthesised to sky130_fd_sc_hd |
 | `wurren_hold` | `ip/wurren_hold.spice` | Top level with estimated wire loads and a clock buffer on CLKOUT |
 
 The Makefile synthesises `rtl/wh_control.sv` with Yosys and converts the gate netlist to a SPICE subcircuit of kit cells (`scripts/verilog_to_spice.py`), which every whole-circuit bench simulates at transistor level. The generated netlist is built, never committed.
@@ -130,7 +130,7 @@ make -k crossings   # each block's shortest benches at the crossings
 
 ## Run times
 
-- The clean-clone CI run of 2026-12-23 (`git clone` of main at commit 59e42f9, `.ci/run` with an empty HOME, eight cores, nothing else running) exited 0 after 56 minutes (3,375 s) and used 366 minutes of CPU (364 user, 2 system, from the shell's `times`). `signoff run` ended with the line SIGNOFF PASS: the 33 specification items took 46 minutes and the three planted faults, all caught, 10 minutes. This is above the budget of 45 minutes and 200 CPU minutes, and on two cores it would take about three hours, beyond CI's hard limit of 120 minutes.
-- What dominates: the seven hold runs took 33 to 35 minutes each (about 235 CPU minutes), the three tracking benches 12 to 15 minutes each with two runs side by side (about 80), the PFD reset bench 6.5 to 7 minutes a corner (about 20), the model benches 5 to 7 minutes (about 17) and the planted pump fault, which reruns the model bench, 4 to 5.5 minutes a corner (about 14). A hold run at tt alone on an idle machine took 23 minutes, of which 18 were the 7.7 us whole-circuit transient and 3 its first short run; with eight benches side by side each run is about 45% slower.
+- The clean-clone CI run of 2026-12-24 (`git clone` of main at commit 28a44c1, `.ci/run` with an empty HOME, eight cores, nothing else running) exited 0 after 60 minutes (3,599 s) and used 386 minutes of CPU (384 user, 2 system, from the shell's `times`). `signoff run` ended with the line SIGNOFF PASS: the 33 specification items took 50 minutes and the four planted faults, all caught, 9.5 minutes. This is above the budget of 45 minutes and 200 CPU minutes, and on two cores it would take about three hours, beyond CI's hard limit of 120 minutes. The run before it (commit 59e42f9, one sample stream) took 56 minutes and 366 CPU minutes.
+- What dominates: the seven hold runs took 33 to 35 minutes each (about 240 CPU minutes), of which 27 to 29.5 minutes were the 7.7 us whole-circuit transient; the three tracking benches about 14 to 17 minutes each, the PFD reset bench about 9 minutes a corner, the model benches 4 to 6 minutes and the planted pump fault, which reruns the model bench at three corners side by side, 9.5 minutes. These are wall times with eight benches side by side; a hold run at tt alone on an idle machine took 23 minutes before the second sample stream.
 - The VCTRL search and the model's tuning table run one VCO a deck in this run (`doc/recorded.rst`, time step and solver). Fifteen VCOs in one deck took 2 to 5 minutes a sweep, and the model bench 8 to 18 minutes in the CI run before; the model bench now takes 4 to 5 minutes alone. The whole-circuit transients keep trtol 1, which a kit flip-flop needs at a CK edge (`doc/failures.rst`).
-- The lever left is the logic, whose 1,256 transistors dominate every whole-circuit time point: fewer flip-flops, or one counter shared by the no-carrier and freeze counts, would shorten every hold and tracking run. A shorter lead-in does not fit, because LOCKD rises only 0.7 us before the pause at ss_cold.
+- The lever left is the logic, whose 1,199 transistors (95 kit cells, 27 flip-flops; 1,104 before the rising-edge stream) dominate every whole-circuit time point: fewer flip-flops, or one counter shared by the no-carrier and freeze counts, would shorten every hold and tracking run. A shorter lead-in does not fit, because LOCKD rises only 0.7 us before the pause at ss_cold.

@@ -178,7 +178,7 @@ Review of the strong-carrier change
    * - PC2
      - Seven long holds and six tracking runs exceed 200 CPU minutes.
      - medium
-     - KLU and a carrier of delayed SIN sources in every transient, the two tracking runs side by side, a leaner logic. The VCTRL search and the tuning table run one VCO a deck. Not met: trtol 1 was needed for correct flip-flop behaviour in the whole-circuit runs, and the clean-clone CI run took 60 minutes and 386 CPU minutes, most of it in the seven holds (56 and 366 before the second sample stream added two flip-flops to the logic).
+     - KLU and a carrier of delayed SIN sources in every transient, the two tracking runs side by side, a leaner logic. The VCTRL search and the tuning table run one VCO a deck. Not met: trtol 1 was needed for correct flip-flop behaviour in the whole-circuit runs, and the clean-clone CI run took 52 minutes and 332 CPU minutes, most of it in the seven holds (56 and 366 in the run before the second sample stream added two flip-flops to the logic, on an earlier machine).
      - CI and CPU times in the README.
    * - PC3
      - Without PARK, leakage walks VCTRL to a rail during a long absence.

@@ -53,7 +53,7 @@ The lag spans 3 to 27 ns, more than a CK half period (18.4 ns), so neither CK ed
 
 The two streams lie 18.4 ns apart. When SENSE's rise and fall lag alike, one of them samples at least 9 ns from SENSE's edges at any lag. A dip pulls the two apart, by up to 16.7 ns at 10 mV (ss_cold), and the falling-edge stream may then read SENSE high twice while the rising-edge stream still alternates. Taking each row's extremes with REF 0.7 ns ahead of CK's rise, the better stream keeps at least 7 ns at every amplitude and corner in the table (7.1 ns in the 100 mV dip at ss_cold). The streams fail together only if SENSE stays high or low for less than half a CK period, which needs its rise and fall to lag apart by more than 18.4 ns, or if SENSE misses a period. It does miss one in the 10 mV dip at ss_cold, at the first loaded half (34 rises where 35 are due), so there ENABLE would fall once. The tolerated depth of a reply therefore goes in the datasheet.
 
-The specification's outline has the VCO's falling edges sample the carrier, twice per carrier period, and two equal samples drop ENABLE. The falling-edge samples are kept as the outline has them, and the rising-edge samples are added, so two equal falling-edge samples drop ENABLE only when the rising-edge samples agree. Every ENABLE row is still met, within 0.15 ns of its one-stream figure in the clean-clone CI runs at 59e42f9 and 28a44c1, because the pause's ENABLE fall is set by the falling-edge stream, as shown below.
+The specification's outline has the VCO's falling edges sample the carrier, twice per carrier period, and two equal samples drop ENABLE. The falling-edge samples are kept as the outline has them, and the rising-edge samples are added, so two equal falling-edge samples drop ENABLE only when the rising-edge samples agree. Every ENABLE row is still met, within 0.15 ns of its one-stream figure in the clean-clone CI runs at 59e42f9 and 0cd893a, because the pause's ENABLE fall is set by the falling-edge stream, as shown below.
 
 - While LOCKD is high, two equal samples in a row (in both streams) drop ENABLE, and eight valid pairs in a row raise it.
 - In a pause SENSE stops, both streams read constant, and ENABLE falls at the third CK falling edge after SENSE's last edge, as with one stream, because the rising-edge stream has its two equal samples half a CK period sooner.

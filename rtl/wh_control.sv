@@ -108,7 +108,7 @@ module wh_control (
 
   // PAUSE SAMPLER
   // SENSE follows REF's edges by 3 ns on a 1 V carrier to 27 ns in a card reply's dip at
-  // 10 mV, more than a quarter of a CK period, so no one CK edge stays clear of its edges.
+  // 10 mV, a spread wider than half a CK period, so no one CK edge stays clear of its edges.
   // SENSE is therefore registered once on each CK edge, in one flip-flop per edge, and
   // every decision reads the registered samples. The falling-edge samples come a quarter
   // carrier period after the locked REF rises and the rising-edge samples at them, so one

@@ -113,10 +113,14 @@ def main():
     if not standard:
         return
 
-    model_offset, _, _ = model_sim.model_pause_error_pct(corner.folder, params, vlock, corner.carrier_mv * 1e-3,
-                                                         periods_before=PERIODS_BEFORE_PAUSE, after=AFTER_PAUSE)
+    events, model_start, model_end = model_sim.model_hold(corner.folder, params, vlock, corner.carrier_mv * 1e-3,
+                                                          periods_before=PERIODS_BEFORE_PAUSE, after=AFTER_PAUSE)
+    model_offset = model_sim.pause_offset(events, model_end)
     print(f"model_pause_offset_pct = {model_offset:.6g}")
     print(f"model_difference_pct = {abs(model_offset - figures['pause_offset_pct']):.6g}")
+    model_delay = model_sim.enable_delay(events, model_start) * 1e9
+    print(f"model_enable_delay_ns = {model_delay:.6g}")
+    print(f"model_enable_difference_ns = {abs(model_delay - figures['enable_delay_ns']):.6g}")
 
 
 if __name__ == "__main__":

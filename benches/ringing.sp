@@ -110,6 +110,19 @@ foreach mv 12 20 30 50 100 300 1000
     let tfall = -1
     meas tran trise when v(sense)=$&vth rise=last from=$&tfirst to=$&tp
     meas tran tfall when v(sense)=$&vth fall=last from=$&tfirst to=$&tp
+
+    * LAG
+    * SENSE's last rise and fall behind the source's rising and falling zero crossings, for the model.
+    let rise_lag_ns = -1
+    let fall_lag_ns = -1
+    if (trise gt tfirst) and (tfall gt tfirst)
+      let x = trise - 20n
+      let rise_lag_ns = 1e9*(x - period*floor(x/period))
+      let x = tfall - 20n - period/2
+      let fall_lag_ns = 1e9*(x - period*floor(x/period))
+    end
+    echo "rise_lag_ns_{$mv}mv_{$tns}ns = $&rise_lag_ns"
+    echo "fall_lag_ns_{$mv}mv_{$tns}ns = $&fall_lag_ns"
     let tfall_before = -1
     let trise_before = -1
     meas tran tfall_before when v(sense)=$&vth fall=last from=$&tfirst to=$&trise

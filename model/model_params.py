@@ -21,6 +21,7 @@ REQUIRED = {
     "tuning_volts", "tuning_hz", "lock_capacitor", "lock_charge", "lock_discharge",
     "lock_precharge_v", "lock_threshold_v", "unlock_threshold_v", "lock_clamp_v",
     "limiter_hysteresis", "limiter_offset", "limiter_coupling_tau", "limiter_delay",
+    "sense_ratio", "sense_floor", "sense_attack", "sense_release", "sense_delay",
 }
 
 
@@ -356,6 +357,83 @@ def comparator_lag(amplitude, hysteresis=LIMITER_HYSTERESIS, offset=LIMITER_OFFS
     return (math.asin(level) - lead) / omega
 
 
+# SENSE
+# The model's SENSE is a comparator whose window is the larger of a floor and a fraction of a peak
+# follower's envelope. The ringing bench at the corner gives each part: the window ratio on a 100 mV
+# carrier, the floor and the envelope's rise and decay on a 12 mV one (where the amplified reading
+# sets the window and does not saturate), and the lag at whichever of the two is nearer the run's.
+RINGING_DECK = Path(__file__).resolve().parent.parent / "benches" / "ringing.sp"
+SENSE_SMALL_MV = 12
+SENSE_LARGE_MV = 100
+ENVELOPE_SETTLED = 31.5           # carrier periods from the carrier's start to the bench's reading
+
+
+def ringing_deck(corner, amplitude_mv, bench=RINGING_DECK):
+    """The ringing bench at one amplitude, with this corner's models and cells in place of its title line."""
+    try:
+        body = bench.read_text().split("\n", 1)[1]
+    except (OSError, IndexError):
+        raise MeasureError(f"cannot read the ringing bench {bench}") from None
+    if body.count(".param only_mv=0") != 1:
+        raise MeasureError("the ringing bench has no single .param only_mv=0 to set")
+    body = body.replace(".param only_mv=0", f".param only_mv={amplitude_mv}")
+    return "\n".join([f"* SENSE at {amplitude_mv} mV for the model", *corner.includes(), f".param vdd={corner.vdd}", body])
+
+
+def sense_case(values, amplitude_mv):
+    """Window (V, input-referred), rise share, decay (s) and mean lag (s) of one ringing case."""
+    case = f"{amplitude_mv}mv_100ns"
+    names = ["window_ratio", "window_mv", "envelope_rise_pct", "envelope_decay_us", "rise_lag_ns", "fall_lag_ns"]
+    ratio, window_mv, rise_pct, decay_us, rise_lag, fall_lag = need(
+        values, [f"{name}_{case}" for name in names], f"SENSE at {amplitude_mv} mV")
+    if not 0.05 < ratio < 1 or not 0 < window_mv < amplitude_mv:
+        raise MeasureError(f"SENSE at {amplitude_mv} mV: window ratio {ratio:g} is not a window")
+    if not 0 < rise_pct or not 0 < decay_us < 100:
+        raise MeasureError(f"SENSE at {amplitude_mv} mV: envelope rise {rise_pct:g}% and decay {decay_us:g} us")
+    if not all(0 <= lag < 0.75 * CARRIER_PERIOD * 1e9 for lag in (rise_lag, fall_lag)):
+        raise MeasureError(f"SENSE at {amplitude_mv} mV: lags {rise_lag:g} and {fall_lag:g} ns")
+    return {"ratio": ratio, "window": window_mv * 1e-3, "rise": rise_pct / 100, "decay": decay_us * 1e-6,
+            "lag": 0.5 * (rise_lag + fall_lag) * 1e-9}
+
+
+def follower_envelope(attack, release, periods, step=MODEL_STEP):
+    """The model's peak follower on a unit carrier that starts at zero phase, after periods."""
+    charge, droop = 1.0 - math.exp(-step / attack), math.exp(-step / release)
+    omega = 2 * math.pi * CARRIER_HZ
+    envelope = 0.0
+    for index in range(1, int(round(periods * CARRIER_PERIOD / step)) + 1):
+        magnitude = abs(math.sin(omega * index * step))
+        envelope = envelope + (magnitude - envelope) * charge if magnitude > envelope else envelope * droop
+    return envelope
+
+
+def attack_for_rise(rise, release, periods=2):
+    """Attack time constant that gives the follower rise of its settled envelope after periods."""
+    # The bench reads above 100% where the reading overshoots; the model then takes 99% in two periods.
+    rise = min(rise, 0.99)
+    fast, slow = 0.1e-9, 10e-6
+    settled = lambda attack: follower_envelope(attack, release, periods) / follower_envelope(attack, release, ENVELOPE_SETTLED)
+    if settled(fast) < rise:
+        raise MeasureError(f"no follower rises to {rise:.0%} in {periods} periods")
+    for _ in range(40):
+        middle = math.sqrt(fast * slow)
+        fast, slow = (middle, slow) if settled(middle) >= rise else (fast, middle)
+    return math.sqrt(fast * slow)
+
+
+def sense_parameters(small, large, carrier):
+    """Model parameters of SENSE from its small and large ringing cases, for a run at carrier (V)."""
+    release = small["decay"]
+    attack = attack_for_rise(small["rise"], release)
+    settled = follower_envelope(attack, release, ENVELOPE_SETTLED)
+    # The delay is what the model's threshold crossing leaves of the measured lag at the nearer amplitude.
+    near, amplitude = min(((small, SENSE_SMALL_MV * 1e-3), (large, SENSE_LARGE_MV * 1e-3)),
+                          key=lambda pair: abs(math.log(pair[1] / carrier)))
+    crossing = math.asin(min(near["window"] / (2 * amplitude), 1.0)) / (2 * math.pi * CARRIER_HZ)
+    return {"sense_ratio": large["ratio"] / settled, "sense_floor": small["window"], "sense_attack": attack,
+            "sense_release": release, "sense_delay": max(MODEL_STEP, near["lag"] - crossing)}
+
+
 # VCO
 def coarse_voltages(vdd):
     """The grid of find_locked_vctrl's coarse sweep, whose waves it leaves in vco_coarse_INDEX.txt."""
@@ -423,6 +501,12 @@ def measure(corner):
     params["limiter_delay"] = max(MODEL_STEP, total_lag - comparator_lag(
         amplitude, params["limiter_hysteresis"], params["limiter_offset"], params["limiter_coupling_tau"]))
 
+    cases = {}
+    for amplitude_mv in (SENSE_SMALL_MV, SENSE_LARGE_MV):
+        log = run_ngspice(ringing_deck(corner, amplitude_mv), corner.folder, f"model_sense_{amplitude_mv}mv", minutes=10)
+        cases[amplitude_mv] = sense_case(echoed(log.read_text()), amplitude_mv)
+    params.update(sense_parameters(cases[SENSE_SMALL_MV], cases[SENSE_LARGE_MV], amplitude))
+
     params["tuning_volts"], params["tuning_hz"] = tuning_table(corner, vlock, gain, found)
     return params
 
@@ -470,6 +554,9 @@ SV_NAMES = [
     ("UNLOCK_THRESHOLD_V", "unlock_threshold_v", 1.0), ("LOCK_CLAMP_V", "lock_clamp_v", 1.0),
     ("LIMITER_HYSTERESIS", "limiter_hysteresis", 1.0), ("LIMITER_OFFSET", "limiter_offset", 1.0),
     ("LIMITER_TAU_NS", "limiter_coupling_tau", 1e9), ("LIMITER_DELAY_NS", "limiter_delay", 1e9),
+    ("SENSE_RATIO", "sense_ratio", 1.0), ("SENSE_FLOOR", "sense_floor", 1.0),
+    ("SENSE_ATTACK_NS", "sense_attack", 1e9), ("SENSE_RELEASE_NS", "sense_release", 1e9),
+    ("SENSE_DELAY_NS", "sense_delay", 1e9),
 ]
 
 

@@ -193,15 +193,22 @@ def pause_error(events, pause_end):
     return abs(pause_offset(events, pause_end))
 
 
-def model_pause_error_pct(corner_folder, params, vctrl, amplitude, periods_before=45, after=1e-6):
-    """End-of-pause CLKOUT error of the model, in percent of 13.56 MHz.
+def enable_delay(events, pause_start):
+    """ENABLE's first fall at or after the pause's start, behind it, in seconds."""
+    falls = [edge for edge in events.edges("enable", rising=False) if edge >= pause_start]
+    if not falls:
+        raise MeasureError("ENABLE never falls in the model's pause")
+    return falls[0] - pause_start
+
+
+def model_hold(corner_folder, params, vctrl, amplitude, periods_before=45, after=1e-6):
+    """The model's hold run: its event log and the pause's start and end in seconds.
 
     params is the table of model_params (or read_json of model_params.json), vctrl the locked
     VCTRL in volts and amplitude the carrier's peak in volts. As on transistors, a PD pulse resets
     the logic, VCTRL and C1 start at vctrl, and the carrier starts so that its limited rising
     edges meet CLKOUT's. After periods_before carrier periods a 3 us pause starts at a falling
     zero crossing, with 10% ringing at 13.97 MHz in phase with the carrier, decaying with 100 ns, at each edge.
-    Returns the signed error (positive when fast) and the pause's start and end in seconds.
     """
     folder = Path(corner_folder)
     executable = compile_model(folder, params)
@@ -215,6 +222,13 @@ def model_pause_error_pct(corner_folder, params, vctrl, amplitude, periods_befor
         "pd_from_ns": PD_PULSE[0], "pd_until_ns": PD_PULSE[1], "vctrl": vctrl, "amplitude": amplitude,
         "field_on_ns": start, "pause_start_ns": pause_start, "pause_end_ns": pause_end,
         "stop_ns": pause_end + after})
+    return events, pause_start, pause_end
+
+
+def model_pause_error_pct(corner_folder, params, vctrl, amplitude, periods_before=45, after=1e-6):
+    """Signed end-of-pause CLKOUT error of the model in percent of 13.56 MHz (positive when fast),
+    and the pause's start and end in seconds."""
+    events, pause_start, pause_end = model_hold(corner_folder, params, vctrl, amplitude, periods_before, after)
     return pause_offset(events, pause_end), pause_start, pause_end
 
 

@@ -46,6 +46,53 @@ module wh_limiter_model #(
 endmodule
 
 
+
+module wh_sense_model #(
+  parameter real RATIO = 0.35,          // window over the envelope
+  parameter real FLOOR = 4e-3,          // smallest window, V
+  parameter real ATTACK_NS = 50.0,
+  parameter real RELEASE_NS = 500.0,
+  parameter real DELAY_NS = 5.0,
+  parameter real STEP_NS = 0.1
+) (
+  input  real  IN,
+  input  logic PD,
+  output logic OUT
+);
+
+  // SENSE's own coupling (about 1 us) passes the carrier whole, so the comparator sees IN itself.
+  real  envelope = 0.0;
+  real  previous = 0.0;
+  real  magnitude, window, level, share;
+  logic state = 1'b0;
+
+  initial OUT = 1'b0;
+
+  always #(STEP_NS) begin
+    if (PD) begin
+      envelope = 0.0;
+      state = 1'b0;
+      OUT <= 1'b0;
+    end else begin
+      // PEAK FOLLOWER
+      magnitude = IN < 0.0 ? -IN : IN;
+      if (magnitude > envelope) envelope = envelope + (magnitude - envelope) * (1.0 - $exp(-STEP_NS / ATTACK_NS));
+      else envelope = envelope * $exp(-STEP_NS / RELEASE_NS);
+
+      // WINDOW SWITCHED BY THE OUTPUT
+      window = RATIO * envelope > FLOOR ? RATIO * envelope : FLOOR;
+      level = state ? -window / 2 : window / 2;
+      if (state ? IN < level : IN > level) begin
+        share = (level - previous) / (IN - previous);
+        state = ~state;
+        OUT <= #(DELAY_NS > (1.0 - share) * STEP_NS ? DELAY_NS - (1.0 - share) * STEP_NS : 0.0) state;
+      end
+    end
+    previous = IN;
+  end
+
+endmodule
+
 module wurren_hold_model (
   input  real  RFIN,      // carrier at the pin, V
   input  logic PD,
@@ -58,7 +105,7 @@ module wurren_hold_model (
 
   localparam real STEP_NS = 0.1;
 
-  logic ref_clock, ck, up, dn, err, relock, park;
+  logic ref_clock, sense, ck, up, dn, err, relock, park;
 
   // LIMITER
   wh_limiter_model #(
@@ -66,9 +113,15 @@ module wurren_hold_model (
     .DELAY_NS(LIMITER_DELAY_NS), .STEP_NS(STEP_NS)
   ) limiter (.IN(RFIN), .PD(PD), .OUT(ref_clock));
 
+  // SENSE
+  wh_sense_model #(
+    .RATIO(SENSE_RATIO), .FLOOR(SENSE_FLOOR), .ATTACK_NS(SENSE_ATTACK_NS), .RELEASE_NS(SENSE_RELEASE_NS),
+    .DELAY_NS(SENSE_DELAY_NS), .STEP_NS(STEP_NS)
+  ) pause_sense (.IN(RFIN), .PD(PD), .OUT(sense));
+
   // CONTROL LOGIC
   wh_control control (
-    .CK(ck), .LOCKD(LOCKD), .PD(PD), .REF(ref_clock), .SENSE(ref_clock), .CLKOUT(CLKOUT), .DN(dn),
+    .CK(ck), .LOCKD(LOCKD), .PD(PD), .REF(ref_clock), .SENSE(sense), .CLKOUT(CLKOUT), .DN(dn),
     .ENABLE(ENABLE), .ERR(err), .PARK(park), .RELOCK(relock), .UP(up)
   );
 

@@ -84,6 +84,7 @@ module wurren_hold_model_tb;
   always @(lockd)  $fdisplay(log_file, "lockd %.6f %0d", $realtime, lockd);
   always @(enable) $fdisplay(log_file, "enable %.6f %0d", $realtime, enable);
   always @(dut.ref_clock) $fdisplay(log_file, "ref %.6f %0d", $realtime, dut.ref_clock);
+  always @(dut.sense) $fdisplay(log_file, "sense %.6f %0d", $realtime, dut.sense);
   always #(100.0) $fdisplay(log_file, "vctrl %.6f %.9f %.9f", $realtime, dut.vctrl, dut.vc1);
 
   // EARLY FINISH

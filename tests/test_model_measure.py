@@ -300,6 +300,7 @@ def model_table():
         "lock_capacitor": 1e-12, "lock_charge": 1e-6, "lock_discharge": 0.1e-6,
         "lock_precharge_v": 0.87, "lock_threshold_v": 0.68, "unlock_threshold_v": 0.76, "lock_clamp_v": 1.03,
         "limiter_hysteresis": 5e-3, "limiter_offset": 0.0, "limiter_coupling_tau": 100e-9, "limiter_delay": 10e-9,
+        "sense_ratio": 0.4, "sense_floor": 4e-3, "sense_attack": 50e-9, "sense_release": 0.7e-6, "sense_delay": 6e-9,
     }
 
 

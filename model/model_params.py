@@ -363,6 +363,7 @@ def comparator_lag(amplitude, hysteresis=LIMITER_HYSTERESIS, offset=LIMITER_OFFS
 # carrier, the floor and the envelope's rise and decay on a 12 mV one (where the amplified reading
 # sets the window and does not saturate), and the lag at whichever of the two is nearer the run's.
 RINGING_DECK = Path(__file__).resolve().parent.parent / "benches" / "ringing.sp"
+RINGING_SEARCHES = ("tx", "tdecay")  # measures that the bench's edge searches expect to fail
 SENSE_SMALL_MV = 12
 SENSE_LARGE_MV = 100
 ENVELOPE_SETTLED = 31.5           # carrier periods from the carrier's start to the bench's reading
@@ -503,7 +504,8 @@ def measure(corner):
 
     cases = {}
     for amplitude_mv in (SENSE_SMALL_MV, SENSE_LARGE_MV):
-        log = run_ngspice(ringing_deck(corner, amplitude_mv), corner.folder, f"model_sense_{amplitude_mv}mv", minutes=10)
+        log = run_ngspice(ringing_deck(corner, amplitude_mv), corner.folder, f"model_sense_{amplitude_mv}mv",
+                          minutes=10, may_fail=RINGING_SEARCHES)
         cases[amplitude_mv] = sense_case(echoed(log.read_text()), amplitude_mv)
     params.update(sense_parameters(cases[SENSE_SMALL_MV], cases[SENSE_LARGE_MV], amplitude))
 

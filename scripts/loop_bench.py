@@ -66,7 +66,13 @@ def kit_subckts(names, present, kit_text):
 
 
 # NGSPICE
-def run_ngspice(deck_text, folder, name, minutes):
+def expected_failure(line, may_fail):
+    """A failed measure that the deck's own search expects, such as an edge past the last one."""
+    found = re.match(r"\s*Error: measure\s+(\S+)\s", line)
+    return bool(found) and found.group(1) in may_fail
+
+
+def run_ngspice(deck_text, folder, name, minutes, may_fail=()):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
@@ -79,7 +85,8 @@ def run_ngspice(deck_text, folder, name, minutes):
         raise BenchError("ngspice is not installed") from None
     log.write_text(done.stdout + done.stderr)
     problems = [line for line in (done.stdout + done.stderr).splitlines()
-                if re.match(r"\s*(Error|ERROR|.*[Tt]imestep too small|.*singular matrix)", line)]
+                if re.match(r"\s*(Error|ERROR|.*[Tt]imestep too small|.*singular matrix)", line)
+                and not expected_failure(line, may_fail)]
     if done.returncode != 0 or problems:
         raise BenchError(f"{name}: ngspice failed ({problems[0] if problems else 'exit ' + str(done.returncode)}); see {log}")
     return log

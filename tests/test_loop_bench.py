@@ -1,6 +1,6 @@
 import pytest
 
-from loop_bench import BenchError, bracket_root, kit_subckts
+from loop_bench import BenchError, bracket_root, expected_failure, kit_subckts
 from waveform import MeasureError
 
 KIT = """* kit
@@ -68,3 +68,11 @@ def test_reset_nodes_reject_garbled_state():
     names = " ".join(f"xdut.xcontrol.n{index}" for index in range(12))
     with pytest.raises(MeasureError):
         reset_nodes(names + "\n" + " ".join(["x"] * 12) + "\n")
+
+
+def test_only_named_measure_failures_are_expected():
+    line = "Error: measure  tx  when(WHEN) : out of interval"
+    assert expected_failure(line, ("tx", "tdecay"))
+    assert not expected_failure(line, ("tdecay",))
+    assert not expected_failure("Error: measure  txx  when(WHEN) : out of interval", ("tx",))
+    assert not expected_failure("Error: no such vector tx", ("tx",))

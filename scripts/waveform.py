@@ -19,6 +19,12 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no waveform")
     names = lines[0]
+    seen = {}
+    for name in names:
+        key = bare_name(name)
+        if key in seen:
+            raise MeasureError(f"{path} names {seen[key]} and {name}, one vector twice")
+        seen[key] = name
     columns = {name: [] for name in names}
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
@@ -37,10 +43,15 @@ def read_wrdata(path):
     return columns
 
 
+def bare_name(name):
+    """A vector's name in lower case, without v( )."""
+    name = name.lower()
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
 def column(waves, name):
     for key in waves:
-        bare = key[2:-1] if key.lower().startswith("v(") and key.endswith(")") else key
-        if name.lower() in (key.lower(), bare.lower()):
+        if name.lower() in (key.lower(), bare_name(key)):
             return waves[key]
     raise MeasureError(f"no vector {name} among {', '.join(waves)}")
 
@@ -64,11 +75,20 @@ def edges_between(edges, start, stop):
 
 
 def mean_frequency(edges, start, stop):
-    """Mean frequency of the edges that fall inside [start, stop]."""
+    """Mean frequency over [start, stop]: the clock's cycles there over the window's length.
+
+    The cycles between the first and the last edge inside are counted whole, and each end of the
+    window adds its gap in periods of those cycles, but at most one, since no edge fell there. A
+    steady clock gives 1 / its period, and a clock that stops near an end of the window reads slow.
+    """
     inside = edges_between(edges, start, stop)
-    if len(inside) < 3:
-        raise MeasureError(f"{len(inside)} edges between {start:.4g} s and {stop:.4g} s, at least 3 needed")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+    if len(inside) < 2:
+        raise MeasureError(f"{len(inside)} edges between {start:.4g} s and {stop:.4g} s, at least 2 needed")
+    period = (inside[-1] - inside[0]) / (len(inside) - 1)
+    if period <= 0:
+        raise MeasureError("edges repeat a time")
+    ends = min(1.0, (inside[0] - start) / period) + min(1.0, (stop - inside[-1]) / period)
+    return (len(inside) - 1 + ends) / (stop - start)
 
 
 def offset_pct(frequency, target=CARRIER_HZ):
@@ -81,10 +101,17 @@ def error_pct(frequency, target=CARRIER_HZ):
 
 
 def worst_period_deviation_pct(edges, start, stop, period=CARRIER_PERIOD):
+    """Largest deviation of one period from period in [start, stop], in percent.
+
+    A gap longer than period from an end of the window to the nearest edge inside counts as a period,
+    since the period that spans that end is longer still.
+    """
     inside = edges_between(edges, start, stop)
     if len(inside) < 2:
         raise MeasureError("fewer than two edges in the window")
-    return max(abs((later - earlier) / period - 1.0) * 100.0 for earlier, later in zip(inside, inside[1:]))
+    spans = [later - earlier for earlier, later in zip(inside, inside[1:])]
+    spans += [gap for gap in (inside[0] - start, stop - inside[-1]) if gap > period]
+    return max(abs(span / period - 1.0) * 100.0 for span in spans)
 
 
 def mean_between(time, values, start, stop):

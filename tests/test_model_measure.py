@@ -248,10 +248,15 @@ def test_worst_lock_time_in_both_orders():
 
 
 # HOLD FIGURES
-def clock_log(frequency, start=0.0, stop=5e-6):
+def clock_log(frequency, start=0.0, stop=5e-6, missing=None, late=None):
+    """CLKOUT from start at frequency, or at late = (moment, frequency) from that moment on, with no
+    edges inside missing = (start, stop)."""
     lines, moment = [], start
     while moment < stop:
-        lines += [f"clkout {moment * 1e9:.6f} 1", f"clkout {(moment + 0.3 / frequency) * 1e9:.6f} 0"]
+        if missing is None or not missing[0] < moment < missing[1]:
+            lines += [f"clkout {moment * 1e9:.6f} 1", f"clkout {(moment + 0.3 / frequency) * 1e9:.6f} 0"]
+        if late is not None and moment >= late[0]:
+            frequency = late[1]
         moment += 1.0 / frequency
     lines.append(f"end {stop * 1e9:.6f} 0")
     return "\n".join(lines) + "\n"
@@ -263,6 +268,20 @@ def test_pause_error_of_a_known_clock():
     events = model_sim.parse_events(clock_log(13.56e6 * 0.998))
     assert model_sim.pause_error(events, 4e-6) == pytest.approx(0.2, abs=1e-3)
     assert model_sim.pause_offset(events, 4e-6) == pytest.approx(-0.2, abs=1e-3)
+
+
+def test_pause_error_is_read_at_the_pause_end():
+    # 0.1% fast, and 0.45% fast from 3 us, eleven periods before the pause ends at 3.8 us.
+    events = model_sim.parse_events(clock_log(13.56e6 * 1.001, late=(3e-6, 13.56e6 * 1.0045)))
+    assert model_sim.pause_offset(events, 3.8e-6) == pytest.approx(0.45, abs=1e-3)
+
+
+def test_pause_error_of_a_clock_stopped_before_the_pause_end():
+    # 4 us is 54.24 periods, so the window opens 0.76 period before the edge at 45 periods. The edges
+    # at 48 to 54 periods are missing: 2 + 0.76 + 1 cycles in ten periods.
+    events = model_sim.parse_events(clock_log(13.56e6, missing=(4e-6 - 7 * CARRIER_PERIOD, 4e-6)))
+    assert model_sim.pause_offset(events, 4e-6) == pytest.approx(-62.4, abs=0.01)
+    assert model_sim.pause_error(events, 4e-6) == pytest.approx(62.4, abs=0.01)
 
 
 def test_pause_error_without_clock_fails():

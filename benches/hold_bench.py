@@ -5,10 +5,13 @@ import sys
 import carrier
 import model_params
 import model_sim
-from loop_bench import BenchError, Corner, logic_reset_state, run_waves, whole_circuit
+from loop_bench import VCO_HZ, BenchError, Corner, logic_reset_state, run_waves, whole_circuit
 from waveform import CARRIER_PERIOD, MeasureError, column, crossings, hold_figures, reply_figures
 
 FIRST_RUN_STOP = 0.9e-6
+FIRST_RUN_SETTLE = 0.3e-6
+FIRST_RUNS = 4
+START_TOLERANCE = 0.5e-3          # as the VCTRL search's
 EARLIEST_CARRIER = 0.3e-6
 PERIODS_BEFORE_PAUSE = 45         # about 2.3 us for the lock detector and 1 us of locked carrier
 AFTER_PAUSE = 1.0e-6
@@ -45,6 +48,55 @@ def aligned_start(waves, vdd, delay):
     return usable[0] - delay
 
 
+# SAME-DIE START
+# With mismatch the search's VCO draws other devices than the whole circuit's, which ran 1.06% slow
+# at the search's VCTRL in one sample. So the first run, which holds VCTRL with the pump frozen and no
+# carrier, is repeated at corrected VCTRL until the whole circuit's own VCO is within the search's
+# tolerance. Every run of one sample draws the same mismatch for Xdut, since the decks place it
+# first. At nominal one first run suffices, as before.
+def vco_frequency(waves, vdd, settle=FIRST_RUN_SETTLE):
+    """The VCO's frequency from CLKOUT's rising edges after settle, twice CLKOUT's mean frequency."""
+    edges = [edge for edge in crossings(column(waves, "time"), column(waves, "clkout"), vdd / 2, rising=True)
+             if edge >= settle]
+    if len(edges) < 4:
+        raise MeasureError(f"CLKOUT gives {len(edges)} rising edges after {settle * 1e9:.0f} ns in the first run")
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def next_vctrl(points, gain):
+    """Newton step on the search's gain, then secant steps where the last two points give a slope near it."""
+    (volts, frequency) = points[-1]
+    slope = gain
+    if len(points) >= 2:
+        (volts_before, frequency_before) = points[-2]
+        if volts != volts_before:
+            secant = (frequency - frequency_before) / (volts - volts_before)
+            if 0.5 < secant / gain < 2:
+                slope = secant
+    return volts + (VCO_HZ - frequency) / slope
+
+
+def first_run_deck(corner, vctrl, logic_state, name):
+    return whole_circuit(corner, vctrl, "Vsource source 0 0", FIRST_RUN_STOP, logic_state,
+                         replica_limiter(corner), ["ref_replica"], waves=name)
+
+
+def same_die_start(corner, vlock, gain, logic_state, tolerance=START_TOLERANCE):
+    """VCTRL at which the whole circuit's VCO gives 27.12 MHz, the first run's waves there, and the VCO
+    frequencies of every first run."""
+    points = []
+    vctrl = vlock
+    for attempt in range(FIRST_RUNS):
+        name = "hold_first" if attempt == 0 else f"hold_first_{attempt}"
+        waves = run_waves(first_run_deck(corner, vctrl, logic_state, name), corner.folder, name, minutes=20)
+        points.append((vctrl, vco_frequency(waves, corner.vdd)))
+        if abs(points[-1][1] - VCO_HZ) <= tolerance * abs(gain):
+            return vctrl, waves, points
+        vctrl = next_vctrl(points, gain)
+    raise BenchError(f"the whole circuit's VCO is still {points[-1][1] / 1e6:.4f} MHz at {points[-1][0]:.5f} V "
+                     f"after {FIRST_RUNS} first runs")
+
+
 # RECORDED CASES
 # The rows use the standard pause. The make targets of the recorded cases set these instead, and
 # those runs print transistor figures only, since the model's testbench knows the standard pause alone.
@@ -79,9 +131,10 @@ def main():
     print(f"kvco_mhz_per_v = {gain / 1e6:.3f}")
 
     logic_state = logic_reset_state(corner)
-    first = whole_circuit(corner, vlock, "Vsource source 0 0", FIRST_RUN_STOP, logic_state,
-                          replica_limiter(corner), ["ref_replica"], waves="hold_first")
-    waves = run_waves(first, corner.folder, "hold_first", minutes=20)
+    vstart, waves, points = same_die_start(corner, vlock, gain, logic_state)
+    print(f"first_run_vco_offset_pct = {(points[0][1] / VCO_HZ - 1) * 100:.6g}")
+    print(f"first_runs = {len(points)}")
+    print(f"vctrl_start_v = {vstart:.5f}")
     early = crossings(column(waves, "time"), column(waves, "xdut.ref"), corner.vdd / 2, rising=True)
     if early:
         raise MeasureError(f"REF rises at {early[0] * 1e9:.1f} ns with no carrier")
@@ -99,7 +152,7 @@ def main():
             carrier.carrier_sources("Vsource", "carrier", amplitude, start)])
     else:
         sources = carrier.carrier_sources("Vsource", "source", amplitude, start, pause_start, pause_end, case["tau"])
-    waves = run_waves(whole_circuit(corner, vlock, sources, stop, logic_state, waves="hold"), corner.folder, "hold",
+    waves = run_waves(whole_circuit(corner, vstart, sources, stop, logic_state, waves="hold"), corner.folder, "hold",
                       minutes=50)
     if case["depth"]:
         figures = reply_figures(waves, pause_start, pause_end, corner.vdd)

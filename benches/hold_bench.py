@@ -6,7 +6,8 @@ import carrier
 import model_params
 import model_sim
 from loop_bench import VCO_HZ, BenchError, Corner, logic_reset_state, run_waves, whole_circuit
-from waveform import CARRIER_PERIOD, MeasureError, column, crossings, hold_figures, reply_figures
+from waveform import (CARRIER_PERIOD, MeasureError, column, crossings, hold_clock_figures, hold_enable_figures,
+                      reply_figures)
 
 FIRST_RUN_STOP = 0.9e-6
 FIRST_RUN_SETTLE = 0.3e-6
@@ -97,6 +98,11 @@ def same_die_start(corner, vlock, gain, logic_state, tolerance=START_TOLERANCE):
                      f"after {FIRST_RUNS} first runs")
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 # RECORDED CASES
 # The rows use the standard pause. The make targets of the recorded cases set these instead, and
 # those runs print transistor figures only, since the model's testbench knows the standard pause alone.
@@ -154,22 +160,25 @@ def main():
         sources = carrier.carrier_sources("Vsource", "source", amplitude, start, pause_start, pause_end, case["tau"])
     waves = run_waves(whole_circuit(corner, vstart, sources, stop, logic_state, waves="hold"), corner.folder, "hold",
                       minutes=50)
-    if case["depth"]:
-        figures = reply_figures(waves, pause_start, pause_end, corner.vdd)
-    else:
-        figures = hold_figures(waves, pause_start, pause_end, corner.vdd, gain)
     lockd_rises = crossings(column(waves, "time"), column(waves, "lockd"), corner.vdd / 2, rising=True)
     if lockd_rises:
         print(f"lockd_rise_us = {lockd_rises[0] * 1e6:.3f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    # The clock's figures are printed before ENABLE's are taken, since a failed ENABLE ends the bench.
+    if case["depth"]:
+        figures = reply_figures(waves, pause_start, pause_end, corner.vdd)
+    else:
+        figures = hold_clock_figures(waves, pause_start, pause_end, corner.vdd, gain)
+        pause_offset = figures["pause_offset_pct"]
+        print_figures(figures)
+        figures = hold_enable_figures(waves, pause_start, pause_end, corner.vdd)
+    print_figures(figures)
     if not standard:
         return
 
     model_offset, _, _ = model_sim.model_pause_error_pct(corner.folder, params, vlock, corner.carrier_mv * 1e-3,
                                                          periods_before=PERIODS_BEFORE_PAUSE, after=AFTER_PAUSE)
     print(f"model_pause_offset_pct = {model_offset:.6g}")
-    print(f"model_difference_pct = {abs(model_offset - figures['pause_offset_pct']):.6g}")
+    print(f"model_difference_pct = {abs(model_offset - pause_offset):.6g}")
 
 
 if __name__ == "__main__":

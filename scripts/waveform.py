@@ -143,12 +143,14 @@ def value_at(time, values, moment):
 # HOLD FIGURES
 def hold_figures(waves, pause_start, pause_end, vdd, gain_hz_per_v):
     """Figures of one hold run. Times in seconds; the pause starts at the first missing edge."""
+    return {**hold_clock_figures(waves, pause_start, pause_end, vdd, gain_hz_per_v),
+            **hold_enable_figures(waves, pause_start, pause_end, vdd)}
+
+
+def hold_clock_figures(waves, pause_start, pause_end, vdd, gain_hz_per_v):
+    """CLKOUT's errors before and through the pause, and how far the loop filter is from locked."""
     time = column(waves, "time")
-    half = vdd / 2.0
-    clock_edges = crossings(time, column(waves, "clkout"), half, rising=True)
-    enable = column(waves, "enable")
-    enable_falls = crossings(time, enable, half, rising=False)
-    enable_rises = crossings(time, enable, half, rising=True)
+    clock_edges = crossings(time, column(waves, "clkout"), vdd / 2.0, rising=True)
     if time[-1] < pause_end + 4 * CARRIER_PERIOD:
         raise MeasureError("the run ends too soon after the pause")
 
@@ -162,7 +164,20 @@ def hold_figures(waves, pause_start, pause_end, vdd, gain_hz_per_v):
     vctrl_mean = mean_between(time, column(waves, "xdut.vctrl"), pause_start - 1e-6, pause_start)
     c1_mean = mean_between(time, column(waves, "xdut.xfilter.c1"), pause_start - 1e-6, pause_start)
     figures["start_residual_pct"] = abs(gain_hz_per_v * (vctrl_mean - c1_mean)) / (2 * CARRIER_HZ) * 100.0
+    return figures
 
+
+def hold_enable_figures(waves, pause_start, pause_end, vdd):
+    """ENABLE's fall in the pause, its early rises and its return after the carrier."""
+    time = column(waves, "time")
+    half = vdd / 2.0
+    enable = column(waves, "enable")
+    enable_falls = crossings(time, enable, half, rising=False)
+    enable_rises = crossings(time, enable, half, rising=True)
+    if time[-1] < pause_end + 4 * CARRIER_PERIOD:
+        raise MeasureError("the run ends too soon after the pause")
+
+    figures = {}
     if value_at(time, enable, pause_start) < half:
         raise MeasureError("ENABLE is low when the pause starts")
     falls = [edge for edge in enable_falls if edge >= pause_start]

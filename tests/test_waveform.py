@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from waveform import (CARRIER_HZ, CARRIER_PERIOD, MeasureError, crossings, error_pct, hold_figures, mean_between,
-                      mean_frequency, read_wrdata, reply_figures, worst_period_deviation_pct)
+from waveform import (CARRIER_HZ, CARRIER_PERIOD, MeasureError, crossings, error_pct, hold_clock_figures,
+                      hold_enable_figures, hold_figures, mean_between, mean_frequency, read_wrdata, reply_figures,
+                      worst_period_deviation_pct)
 
 VDD = 1.8
 
@@ -185,6 +186,17 @@ def test_clock_stopped_before_the_pause_end_fails_its_rows():
     assert figures["pause_error_pct"] == pytest.approx(65.0, abs=0.05)
     assert figures["period_deviation_pct"] == pytest.approx(650.0, abs=0.5)
     assert figures["lock_error_pct"] == pytest.approx(0.0, abs=0.001)
+
+
+def test_clock_figures_stand_when_enable_fails():
+    waves, start, end = hold_case(enable_delay=-10e-9)
+    figures = hold_clock_figures(waves, start, end, VDD, 30e6)
+    assert figures["pause_error_pct"] == pytest.approx(0.2, abs=0.001)
+    assert figures["start_residual_pct"] == pytest.approx(30e6 * 1e-3 / 27.12e6 * 100, rel=1e-3)
+    with pytest.raises(MeasureError):
+        hold_enable_figures(waves, start, end, VDD)
+    with pytest.raises(MeasureError):
+        hold_figures(waves, start, end, VDD, 30e6)
 
 
 def test_residual_sign_does_not_matter():

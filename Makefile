@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CORNERS   = tt ss_cold ff_hot
 RECORDED  = build/recorded
 
-.PHONY: all logic test hold signoff recorded crossings sense-lag clean
+.PHONY: all logic test hold hold-mismatch signoff recorded crossings sense-lag clean
 
 all: hold
 
@@ -56,6 +56,15 @@ $(RECORDED)/rising_%.txt: | logic
 
 $(RECORDED)/reply50_%.txt: | logic
 	$(call recorded_run,WH_REPLY_DEPTH=0.5)
+
+# HOLD IN MISMATCH
+# The whole circuit at 10 mV in five mismatch samples at tt, each from its own locked VCTRL.
+hold-mismatch: $(RECORDED)/hold_mismatch_10mv_tt.txt
+
+$(RECORDED)/hold_mismatch_10mv_tt.txt: | logic
+	mkdir -p $(RECORDED)
+	signoff sim $(CONFIG) hold --corner tt --at carrier_mv=10 --samples 5 --out $(basename $@) > $@.log 2>&1; \
+	  status=$$?; mv $@.log $@; exit $$status
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the operating ranges.

@@ -87,6 +87,7 @@ Whole circuit and benches
 - **Ringing started in antiphase.** The hold bench's ringing at the pause edge turned the carrier back at the first missing edge, so the sampler saw two equal samples at once and ENABLE fell early. A tank left undriven rings on in phase. The carrier is now built of delayed SIN sources whose ringing continues the carrier's phase at each edge, and a test runs the sources in ngspice against the reference waveform.
 - **Too few VCO edges in the coarse search.** A 0.3 us window holds only eight edges at 27 MHz, so every point read as stopped. The coarse runs now measure over 0.5 us and accept six edges.
 - **A flip-flop flipped by the time step (ff_hot, 100 mV).** With REF still standing in for SENSE, the ff_hot hold at 100 mV raised RELOCK after 31 frozen pair periods instead of 64, so LOCKD fell in the pause and ENABLE rose early (1 early rise, return 3.2 periods). RTL and gate-level Icarus runs time RELOCK correctly. The transistor run, repeated with the flip-flop's inner nodes saved, showed the RELOCK flop (``dfstp_1``) go high at a CK edge with its D input at 0 V throughout: the solver took two 160 ps steps across the edge of the cell's inner clock, and its master latch settled on the wrong side within one step. The same flop replayed alone with the same clock and D waveforms held its state at 0.2, 0.05 and 0.01 ns steps, and the whole run repeated at a 0.1 ns maximum step or with trtol 1 (the truncation-error factor, 7 by default) gave no early rise and an ENABLE return of 8.2 periods. Every transient of the whole circuit and of the VCTRL search now runs with trtol 1; the step check records the ring's frequency error with it. It costs about a third more time points in the whole-circuit run, and the VCO sweeps of the search take about three times as long.
+- **Search and whole circuit on different dies in mismatch.** Draws follow the devices' order in each deck, so the VCTRL search's lone VCO gets other devices than the whole circuit's. In five samples at tt the whole circuit ran -1.06% to +0.18% off 27.12 MHz at the search's VCTRL, so hold runs in mismatch started out of lock or stopped before the carrier. Every deck of the whole circuit places Xdut first, so its first run and the hold run draw the same devices (a check of 267 nodes at the operating point agreed to 0.1 uV). The first run is now repeated at a corrected VCTRL until the whole circuit's own VCO is within the search's 0.5 mV, which took one more first run in each sample (0.008% or better after it) and none at nominal.
 - **Two runs of one bench collide.** Two ``signoff sim`` runs of the same bench share one run folder. A second, concurrent run gets its own with ``--out``.
 - **Vectors of an earlier run read as empty.** A deck that measured after its second transient read the first run's plot. Levels are taken again after each run.
 - **Asynchronous resets never fired in the RTL bench.** A variable initialised to 1 at time zero gives no edge, so the flip-flops stayed unknown. PD now rises after time zero.

@@ -54,7 +54,7 @@ def aligned_start(waves, vdd, delay):
 # at the search's VCTRL in one sample. So the first run, which holds VCTRL with the pump frozen and no
 # carrier, is repeated at corrected VCTRL until the whole circuit's own VCO is within the search's
 # tolerance. Every run of one sample draws the same mismatch for Xdut, since the decks place it
-# first. At nominal one first run suffices, as before.
+# first. At nominal one first run suffices.
 def vco_frequency(waves, vdd, settle=FIRST_RUN_SETTLE):
     """The VCO's frequency from CLKOUT's rising edges after settle, twice CLKOUT's mean frequency."""
     edges = [edge for edge in crossings(column(waves, "time"), column(waves, "clkout"), vdd / 2, rising=True)

@@ -116,3 +116,20 @@ def test_same_die_start_that_does_not_settle_fails(die):
 class Corner:
     vdd = VDD
     folder = None
+
+
+def test_first_run_and_hold_decks_draw_xdut_first():
+    # Mismatch is drawn in the order of the deck's instances, so Xdut must come before the replica limiter.
+    class Stub:
+        vdd, carrier_mv = VDD, 10.0
+
+        @staticmethod
+        def preamble(title):
+            return title
+    state = {f"xdut.xcontrol.n{index}": 0.0 for index in range(12)}
+    for deck in (hold_bench.first_run_deck(Stub, 0.85, state, "hold_first"),
+                 hold_bench.whole_circuit(Stub, 0.85, "Vsource source 0 0", 1e-6, state, waves="hold")):
+        instances = [line.split()[0].lower() for line in deck.splitlines() if line[:1] in "XxMm"]
+        assert instances[0] == "xdut"
+    assert "xlimiter_replica" in [line.split()[0].lower() for line in
+                                  hold_bench.first_run_deck(Stub, 0.85, state, "x").splitlines() if line]

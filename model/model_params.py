@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from loop_bench import CARRIER_HZ, find_locked_vctrl, run_ngspice, settled_frequency, sweep
-from waveform import MeasureError, column, crossings, read_wrdata, value_at
+from waveform import MeasureError, column, crossings, mean_between, read_wrdata, value_at
 
 CARRIER_PERIOD = 1.0 / CARRIER_HZ
 LOCK_CAPACITOR = 1e-12            # C_LD as drawn; the currents below are referred to it
@@ -18,7 +18,8 @@ MODEL_STEP = 0.1e-9
 REQUIRED = {
     "vdd", "vctrl_lock", "kvco_hz_per_v", "up_locked", "down_locked", "up_tracking", "down_tracking",
     "leakage", "park_v", "park_resistance", "filter_r", "filter_c1", "filter_c2",
-    "tuning_volts", "tuning_hz", "lock_capacitor", "lock_charge", "lock_discharge",
+    "tuning_volts", "tuning_hz", "lock_capacitor", "lock_charge", "lock_charge_tracking", "lock_discharge",
+    "lock_clamp_current", "lock_clamp_slope_v",
     "lock_precharge_v", "lock_threshold_v", "unlock_threshold_v", "lock_clamp_v",
     "limiter_hysteresis", "limiter_offset", "limiter_coupling_tau", "limiter_delay",
 }
@@ -176,10 +177,27 @@ def filter_figures(values):
 RELOCK_END = 1e-6
 ERR_START = 9e-6
 ERR_END = 11e-6
+DUTY_END = 14e-6
+DUTY = 0.05                       # ERR pulses after ERR_END, unlocked, for the clamp's second point
+DUTY_SETTLED = 0.5e-6             # averaged at the end of the pulses
+DISCHARGE_SPAN = 2e-6             # after the lock rise, where the clamp has let go
+TRACKING_SPAN = (2e-9, 17e-9)     # after the fall, below the clamp
+CLAMP_SPAN = (0.1e-6, 0.1e-6)     # start after RELOCK and length of the clamp's upper point
+
+
+def err_pulses(vdd, start=ERR_END, stop=DUTY_END, duty=DUTY, edge=1e-10):
+    """PWL points of ERR held high from ERR_START to start, then pulses of duty each carrier period."""
+    points = [(0.0, 0.0), (ERR_START, 0.0), (ERR_START + edge, vdd), (start, vdd), (start + edge, 0.0)]
+    moment = start + CARRIER_PERIOD
+    while moment + duty * CARRIER_PERIOD < stop:
+        points += [(moment, 0.0), (moment + edge, vdd), (moment + duty * CARRIER_PERIOD, vdd),
+                   (moment + duty * CARRIER_PERIOD + edge, 0.0)]
+        moment += CARRIER_PERIOD
+    return " ".join(f"{moment:.5e} {volts:.4g}" for moment, volts in points)
 
 
 def lock_deck(corner):
-    """RELOCK precharges C_LD, ERR stays low until LOCKD rises, then ERR is held high."""
+    """RELOCK precharges C_LD, ERR stays low until LOCKD rises, then ERR is held high, then pulsed."""
     lines = [corner.preamble("* Lock detector currents and thresholds")]
     lines += [
         "Vpd pd 0 0",
@@ -189,7 +207,7 @@ def lock_deck(corner):
         "Vvc ibv vdd 0",
         "Vlm ibl vdd 0",
         f"Vrl_src relock_src 0 pwl(0 {{vdd}} {RELOCK_END:.4e} {{vdd}} {RELOCK_END + 1e-10:.4e} 0)",
-        f"Verr_src err_src 0 pwl(0 0 {ERR_START:.4e} 0 {ERR_START + 1e-10:.4e} {{vdd}})",
+        f"Verr_src err_src 0 pwl({err_pulses(corner.vdd)})",
         "Xbrl relock_src 0 0 vdd vdd relock sky130_fd_sc_hd__buf_2",
         "Xber err_src 0 0 vdd vdd err sky130_fd_sc_hd__buf_2",
         "Xdut vdd 0 err relock pd ibld lockd wh_lock_detector",
@@ -200,7 +218,7 @@ def lock_deck(corner):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        f"tran 2n {ERR_END * 1e9:.0f}n 0 5n",
+        f"tran 1n {DUTY_END * 1e9:.0f}n 0 0.5n",
         "wrdata lock_detector.txt v(lockd) v(xdut.cld)",
         ".endc",
         ".end",
@@ -209,35 +227,77 @@ def lock_deck(corner):
 
 
 def lock_figures(waves, vdd, capacitor=LOCK_CAPACITOR):
-    """C_LD currents referred to capacitor, from the discharge after RELOCK and the charge under ERR."""
+    """C_LD currents referred to capacitor, its thresholds, and its clamp.
+
+    The discharge is the slope after the lock rise with ERR low, the locked charge the rise under ERR
+    up to the fall, and the tracking charge the slope just after the fall. The clamp sinks
+    I exp((v - clamp_v) / slope), an exponential through two points: clamp_v, where ERR pulses of DUTY
+    hold C_LD and the clamp takes DUTY times the tracking charge less the discharge, and the start
+    of the discharge after RELOCK, where it takes what the slope shows beyond the discharge.
+    """
     time = column(waves, "time")
     lockd = column(waves, "lockd")
     cld = column(waves, "xdut.cld")
     rises = [edge for edge in crossings(time, lockd, vdd / 2, rising=True) if RELOCK_END < edge < ERR_START]
-    falls = [edge for edge in crossings(time, lockd, vdd / 2, rising=False) if edge > ERR_START]
+    falls = [edge for edge in crossings(time, lockd, vdd / 2, rising=False) if ERR_START < edge < ERR_END]
     if not rises:
         raise MeasureError("lock detector: LOCKD does not rise after RELOCK with ERR low")
     if not falls:
         raise MeasureError("lock detector: LOCKD does not fall with ERR high")
+    if rises[0] + DISCHARGE_SPAN > ERR_START or rises[0] < RELOCK_END + sum(CLAMP_SPAN):
+        raise MeasureError("lock detector: LOCKD rises too early or too late to read the discharge")
+    if any(ERR_END < edge < DUTY_END for edge in crossings(time, lockd, vdd / 2, rising=True)):
+        raise MeasureError(f"lock detector: LOCKD rises under ERR pulses of {DUTY:.0%} duty")
     precharge = value_at(time, cld, RELOCK_END)
     lock_v = value_at(time, cld, rises[0])
     start_v = value_at(time, cld, ERR_START)
     unlock_v = value_at(time, cld, falls[0])
-    clamp_v = max(value_at(time, cld, ERR_END), unlock_v)
-    if not start_v < lock_v < precharge or not unlock_v > start_v:
+    held_v = value_at(time, cld, ERR_END)
+    clamp_v = mean_between(time, cld, DUTY_END - DUTY_SETTLED, DUTY_END)
+    if not start_v < lock_v < precharge or not start_v < unlock_v < held_v:
         raise MeasureError("lock detector: C_LD does not move as the thresholds need")
-    discharge = capacitor * (precharge - lock_v) / (rises[0] - RELOCK_END)
+
+    # CURRENTS
+    discharge = capacitor * (lock_v - value_at(time, cld, rises[0] + DISCHARGE_SPAN)) / DISCHARGE_SPAN
     charge = capacitor * (unlock_v - start_v) / (falls[0] - ERR_START) + discharge
+    early, late = (falls[0] + span for span in TRACKING_SPAN)
+    tracking = capacitor * (value_at(time, cld, late) - value_at(time, cld, early)) / (late - early) + discharge
+    if not 0 < discharge < charge < tracking:
+        raise MeasureError("lock detector: the currents are not discharge < locked charge < tracking charge")
+
+    # CLAMP
+    pulsed = DUTY * tracking - discharge
+    early, late = (RELOCK_END + CLAMP_SPAN[0] + share * CLAMP_SPAN[1] for share in (0, 1))
+    top_v = 0.5 * (value_at(time, cld, early) + value_at(time, cld, late))
+    top = capacitor * (value_at(time, cld, early) - value_at(time, cld, late)) / (late - early) - discharge
+    if not 0 < top < pulsed or not lock_v < top_v < clamp_v < held_v:
+        raise MeasureError("lock detector: the clamp does not sink more as C_LD rises")
     return {
         "lock_capacitor": capacitor,
         "lock_charge": charge,
+        "lock_charge_tracking": tracking,
         "lock_discharge": discharge,
         "lock_precharge_v": precharge,
         "lock_threshold_v": lock_v,
         "unlock_threshold_v": unlock_v,
         "lock_clamp_v": clamp_v,
+        "lock_clamp_current": pulsed,
+        "lock_clamp_slope_v": (clamp_v - top_v) / math.log(pulsed / top),
         "lock_delay": rises[0] - RELOCK_END,
     }
+
+
+def model_lock_delay(params, step=1e-9):
+    """RELOCK's end to the lock rise as the model's detector integrates it with ERR low."""
+    volts, elapsed = params["lock_precharge_v"], 0.0
+    while volts > params["lock_threshold_v"]:
+        current = params["lock_discharge"] + params["lock_clamp_current"] * math.exp(
+            (volts - params["lock_clamp_v"]) / params["lock_clamp_slope_v"])
+        volts -= current * step / params["lock_capacitor"]
+        elapsed += step
+        if elapsed > 1e-3:
+            raise MeasureError("model lock detector: C_LD does not reach the lock threshold")
+    return elapsed
 
 
 # LIMITER
@@ -465,9 +525,11 @@ SV_NAMES = [
     ("UP_TRACKING", "up_tracking", 1.0), ("DOWN_TRACKING", "down_tracking", 1.0), ("LEAKAGE", "leakage", 1.0),
     ("PARK_V", "park_v", 1.0), ("PARK_R", "park_resistance", 1.0), ("FILTER_R", "filter_r", 1.0),
     ("FILTER_C1", "filter_c1", 1.0), ("FILTER_C2", "filter_c2", 1.0), ("LOCK_C", "lock_capacitor", 1.0),
-    ("LOCK_CHARGE", "lock_charge", 1.0), ("LOCK_DISCHARGE", "lock_discharge", 1.0),
+    ("LOCK_CHARGE", "lock_charge", 1.0), ("LOCK_CHARGE_TRACKING", "lock_charge_tracking", 1.0),
+    ("LOCK_DISCHARGE", "lock_discharge", 1.0),
     ("LOCK_PRECHARGE_V", "lock_precharge_v", 1.0), ("LOCK_THRESHOLD_V", "lock_threshold_v", 1.0),
     ("UNLOCK_THRESHOLD_V", "unlock_threshold_v", 1.0), ("LOCK_CLAMP_V", "lock_clamp_v", 1.0),
+    ("LOCK_CLAMP_CURRENT", "lock_clamp_current", 1.0), ("LOCK_CLAMP_SLOPE_V", "lock_clamp_slope_v", 1.0),
     ("LIMITER_HYSTERESIS", "limiter_hysteresis", 1.0), ("LIMITER_OFFSET", "limiter_offset", 1.0),
     ("LIMITER_TAU_NS", "limiter_coupling_tau", 1e9), ("LIMITER_DELAY_NS", "limiter_delay", 1e9),
 ]

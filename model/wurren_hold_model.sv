@@ -162,9 +162,12 @@ module wurren_hold_model (
   end
 
   // LOCK DETECTOR
-  // C_LD charges by LOCK_CHARGE while ERR and always discharges by LOCK_DISCHARGE. It rests at
-  // its clamp while tracking, and PD or RELOCK precharges it. The Schmitt output declares
-  // lock below LOCK_THRESHOLD_V and drops it above UNLOCK_THRESHOLD_V.
+  // C_LD charges while ERR and always discharges by LOCK_DISCHARGE. The charge is
+  // LOCK_CHARGE_TRACKING until lock is declared and LOCK_CHARGE after, so lock needs an ERR duty
+  // below LOCK_DISCHARGE / LOCK_CHARGE_TRACKING and is lost only above LOCK_DISCHARGE / LOCK_CHARGE.
+  // The clamp sinks LOCK_CLAMP_CURRENT at LOCK_CLAMP_V, e-fold per LOCK_CLAMP_SLOPE_V, so C_LD rests
+  // near the precharge level while tracking. PD or RELOCK precharges it. The Schmitt output
+  // declares lock below LOCK_THRESHOLD_V and drops it above UNLOCK_THRESHOLD_V.
   real  cld = LOCK_PRECHARGE_V;
   real  cld_current = 0.0;
   real  cld_time = 0.0;
@@ -174,13 +177,13 @@ module wurren_hold_model (
     real span;
     span = ($realtime - cld_time) * 1e-9;
     if (span > 0.0) cld = cld + cld_current * span / LOCK_C;
-    if (cld > LOCK_CLAMP_V) cld = LOCK_CLAMP_V;
     if (cld < 0.0) cld = 0.0;
     if (PD || relock) cld = LOCK_PRECHARGE_V;
     cld_time = $realtime;
-    cld_current = (err ? LOCK_CHARGE : 0.0) - LOCK_DISCHARGE;
     if (cld < LOCK_THRESHOLD_V) below_threshold = 1'b1;
     else if (cld > UNLOCK_THRESHOLD_V) below_threshold = 1'b0;
+    cld_current = (err ? (below_threshold ? LOCK_CHARGE : LOCK_CHARGE_TRACKING) : 0.0) - LOCK_DISCHARGE
+                - LOCK_CLAMP_CURRENT * $exp((cld - LOCK_CLAMP_V) / LOCK_CLAMP_SLOPE_V);
   endtask
 
   always @(err or relock or PD) advance_lock();

@@ -72,15 +72,20 @@ def ramp(points, step=1e-8, stop=11e-6):
             if t0 <= moment <= t1:
                 values.append(v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
                 break
+        else:
+            values.append(points[-1][1])
     return time, values
 
 
-def lock_waves():
-    # C_LD at 0.9 V falls by 0.1 V/us (0.1 uA into 1 pF), LOCKD rises at 0.7 V (3 us), and from
-    # 0.1 V at 9 us it rises by 0.9 V/us under ERR, so LOCKD falls at 0.78 V and the clamp is 1.0 V.
-    unlock = 9e-6 + 0.68 / 0.9e6
-    time, cld = ramp([(0, 0.9), (1e-6, 0.9), (9e-6, 0.1), (9e-6 + 0.9 / 0.9e6, 1.0), (11e-6, 1.0)])
-    lockd = [1.8 if 3e-6 <= moment < unlock else 0.0 for moment in time]
+def lock_waves(step=1e-9):
+    # C_LD at 0.9 V falls by 0.25 V/us for 0.3 us (clamp 0.15 uA beyond the 0.1 uA discharge), then
+    # by 0.1 V/us, so LOCKD rises at 0.7 V (2.55 us). From 0.055 V at 9 us it rises by 0.9 V/us under
+    # ERR (1 uA), LOCKD falls at 0.78 V, then it rises by 5.9 V/us (6 uA) to 1.2 V. Under the ERR
+    # pulses of 5% it rests at 0.95 V, where the clamp takes 0.05 x 6 - 0.1 = 0.2 uA.
+    unlock = 9e-6 + 0.725 / 0.9e6
+    time, cld = ramp([(0, 0.9), (1e-6, 0.9), (1.3e-6, 0.825), (9e-6, 0.055), (unlock, 0.78),
+                      (unlock + 0.42 / 5.9e6, 1.2), (11e-6, 1.2), (11.5e-6, 0.95), (14e-6, 0.95)], step, 14e-6)
+    lockd = [1.8 if 2.55e-6 <= moment < unlock else 0.0 for moment in time]
     return {"time": time, "v(lockd)": lockd, "v(xdut.cld)": cld}
 
 
@@ -88,11 +93,43 @@ def test_lock_detector_currents_and_thresholds():
     figures = model_params.lock_figures(lock_waves(), 1.8)
     assert figures["lock_discharge"] == pytest.approx(0.1e-6, rel=0.01)
     assert figures["lock_charge"] == pytest.approx(1.0e-6, rel=0.02)
+    assert figures["lock_charge_tracking"] == pytest.approx(6.0e-6, rel=0.02)
     assert figures["lock_precharge_v"] == pytest.approx(0.9, abs=1e-3)
     assert figures["lock_threshold_v"] == pytest.approx(0.7, abs=2e-3)
     assert figures["unlock_threshold_v"] == pytest.approx(0.78, abs=2e-3)
-    assert figures["lock_clamp_v"] == pytest.approx(1.0, abs=2e-3)
-    assert figures["lock_delay"] == pytest.approx(2e-6, rel=0.01)
+    assert figures["lock_clamp_v"] == pytest.approx(0.95, abs=2e-3)
+    assert figures["lock_clamp_current"] == pytest.approx(0.2e-6, rel=0.03)
+    assert figures["lock_clamp_slope_v"] == pytest.approx(0.0875 / math.log(0.2 / 0.15), rel=0.05)
+    assert figures["lock_delay"] == pytest.approx(1.55e-6, rel=0.01)
+
+
+def test_model_lock_delay_follows_the_clamp():
+    params = {"lock_precharge_v": 0.87, "lock_threshold_v": 0.68, "lock_discharge": 0.1e-6,
+              "lock_capacitor": 1e-12, "lock_clamp_current": 0.0, "lock_clamp_v": 0.9, "lock_clamp_slope_v": 0.06}
+    assert model_params.model_lock_delay(params) == pytest.approx(1.9e-6, rel=1e-3)
+    params["lock_clamp_current"] = 0.2e-6
+    assert model_params.model_lock_delay(params) < 1.8e-6
+    params.update(lock_clamp_current=0.0, lock_discharge=0.0)
+    with pytest.raises(MeasureError):
+        model_params.model_lock_delay(params)
+
+
+@pytest.mark.parametrize("change", [
+    # LOCKD rises again under the ERR pulses
+    lambda waves: waves["v(lockd)"].__setitem__(slice(13000, None), [1.8] * (len(waves["time"]) - 13000)),
+    # no tracking charge: C_LD rises after the fall no faster than before it
+    lambda waves: waves.update({"v(xdut.cld)": [min(value, 0.78 + 0.9e6 * max(0.0, moment - 9.80556e-6))
+                                                for moment, value in zip(waves["time"], waves["v(xdut.cld)"])]}),
+    # C_LD above its pulsed level at the start of the discharge
+    lambda waves: waves.update({"v(xdut.cld)": [1.0 if 1e-6 <= moment < 1.3e-6 else value
+                                                for moment, value in zip(waves["time"], waves["v(xdut.cld)"])]}),
+    lambda waves: waves.pop("v(xdut.cld)"),
+])
+def test_lock_detector_that_misbehaves_fails(change):
+    waves = lock_waves()
+    change(waves)
+    with pytest.raises(MeasureError):
+        model_params.lock_figures(waves, 1.8)
 
 
 def test_lock_detector_that_never_locks_fails():
@@ -247,6 +284,86 @@ def test_worst_lock_time_in_both_orders():
         model_sim.worst_lock_time({})
 
 
+# AFTER THE FIRST LOCK
+def clock_edges(start, stop, frequency=13.56e6, fast=None):
+    """Rising edges from start to stop; fast = (from, to, frequency) runs faster or slower in between."""
+    edges, moment = [], start
+    while moment <= stop:
+        edges.append(moment)
+        hz = fast[2] if fast and fast[0] <= moment < fast[1] else frequency
+        moment += 1.0 / hz
+    return edges
+
+
+def test_ten_period_error_of_a_known_kick():
+    steady = clock_edges(0.0, 20e-6)
+    assert model_sim.worst_ten_period_error_pct(steady, 0.0, 20e-6) == pytest.approx(0.0, abs=1e-6)
+    # Twenty periods 0.5% fast and later ten 0.3% slow: the worst is the fast stretch, whole.
+    kicked = clock_edges(0.0, 20e-6, fast=(5e-6, 5e-6 + 20 * CARRIER_PERIOD, 13.56e6 * 1.005))
+    assert model_sim.worst_ten_period_error_pct(kicked, 0.0, 20e-6) == pytest.approx(0.5, rel=0.01)
+    slow = clock_edges(0.0, 20e-6, fast=(12e-6, 12e-6 + 10 * CARRIER_PERIOD, 13.56e6 / 1.003))
+    assert model_sim.worst_ten_period_error_pct(slow, 0.0, 20e-6) == pytest.approx(0.3, rel=0.02)
+    # Five periods 1% fast count as 0.5% over ten.
+    short = clock_edges(0.0, 20e-6, fast=(5e-6, 5e-6 + 4.5 * CARRIER_PERIOD, 13.56e6 * 1.01))
+    assert model_sim.worst_ten_period_error_pct(short, 0.0, 20e-6) == pytest.approx(0.5, rel=0.02)
+    # Outside the window the kick does not count.
+    assert model_sim.worst_ten_period_error_pct(kicked, 8e-6, 20e-6) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("edges", [
+    [],
+    clock_edges(0.0, 0.5e-6),                                   # too few edges
+    clock_edges(0.0, 15e-6),                                    # the clock stops before the end
+    [edge for edge in clock_edges(0.0, 20e-6) if not 9e-6 < edge < 9.3e-6],   # missing edges
+])
+def test_ten_period_error_without_a_clock_fails(edges):
+    with pytest.raises(MeasureError):
+        model_sim.worst_ten_period_error_pct(edges, 0.0, 20e-6)
+
+
+def lock_log(rises, falls, end, clock=None):
+    lines = [f"lockd {edge * 1e9:.6f} {value}" for edge, value in
+             sorted([(edge, 1) for edge in rises] + [(edge, 0) for edge in falls])]
+    lines += [f"clkout {edge * 1e9:.6f} 1" for edge in (clock or [])]
+    lines.append(f"end {end * 1e9:.6f} 0")
+    return model_sim.parse_events("\n".join(lines) + "\n")
+
+
+def test_lockd_falls_counted_after_the_first_rise():
+    events = lock_log([5e-6, 20e-6, 24e-6], [1e-6, 12e-6, 22e-6], 30e-6)
+    assert model_sim.first_lock(events, 2e-6) == pytest.approx(5e-6)
+    assert model_sim.lockd_falls(events, 2e-6, span=20e-6) == 2
+    assert model_sim.lockd_falls(events, 2e-6, span=10e-6) == 1
+    assert model_sim.lockd_falls(events, 15e-6, span=10e-6) == 1
+    steady = lock_log([5e-6], [], 25e-6)
+    assert model_sim.lockd_falls(steady, 2e-6) == 0
+
+
+def test_lockd_falls_without_lock_or_span_fails():
+    with pytest.raises(MeasureError):
+        model_sim.lockd_falls(lock_log([], [], 30e-6), 2e-6)
+    with pytest.raises(MeasureError):
+        model_sim.lockd_falls(lock_log([5e-6], [], 24e-6), 2e-6)
+
+
+def test_locked_error_over_the_span_after_the_first_rise():
+    clock = clock_edges(0.0, 30e-6, fast=(6e-6, 6e-6 + 10 * CARRIER_PERIOD, 13.56e6 * 0.996))
+    events = lock_log([5e-6], [], 25e-6, clock)
+    assert model_sim.locked_error_pct(events, 2e-6) == pytest.approx(0.4, rel=0.02)
+    # A kick before the first rise is not counted.
+    assert model_sim.locked_error_pct(lock_log([8e-6], [], 28e-6, clock), 2e-6) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        model_sim.locked_error_pct(lock_log([5e-6], [], 25e-6, clock_edges(0.0, 15e-6)), 2e-6)
+
+
+def test_worst_figure_in_both_orders():
+    assert model_sim.worst_figure({"pd_first": 0.2, "field_first": 0.45}) == 0.45
+    assert model_sim.worst_figure({"field_first": 0.45, "pd_first": 0.2}) == 0.45
+    assert model_sim.worst_figure({"pd_first": 0, "field_first": 2}) == 2
+    with pytest.raises(MeasureError):
+        model_sim.worst_figure({})
+
+
 # HOLD FIGURES
 def clock_log(frequency, start=0.0, stop=5e-6):
     lines, moment = [], start
@@ -297,8 +414,9 @@ def model_table():
         "leakage": 1e-9, "park_v": 0.88, "park_resistance": 250e3,
         "filter_r": 50e3, "filter_c1": 150e-12, "filter_c2": 0.7e-12,
         "tuning_volts": volts, "tuning_hz": [27.12e6 + 30e6 * (value - 0.9) for value in volts],
-        "lock_capacitor": 1e-12, "lock_charge": 1e-6, "lock_discharge": 0.1e-6,
-        "lock_precharge_v": 0.87, "lock_threshold_v": 0.68, "unlock_threshold_v": 0.76, "lock_clamp_v": 1.03,
+        "lock_capacitor": 1e-12, "lock_charge": 1e-6, "lock_charge_tracking": 6e-6, "lock_discharge": 0.1e-6,
+        "lock_precharge_v": 0.87, "lock_threshold_v": 0.68, "unlock_threshold_v": 0.76,
+        "lock_clamp_v": 0.91, "lock_clamp_current": 0.2e-6, "lock_clamp_slope_v": 0.06,
         "limiter_hysteresis": 5e-3, "limiter_offset": 0.0, "limiter_coupling_tau": 100e-9, "limiter_delay": 10e-9,
     }
 

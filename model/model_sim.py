@@ -5,14 +5,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from loop_bench import CARRIER_HZ, BenchError
+from loop_bench import BenchError
 from model_params import comparator_lag, read_json, sv_include
-from waveform import MeasureError, mean_frequency, offset_pct
+from waveform import CARRIER_PERIOD, MeasureError, edges_between, error_pct, mean_frequency, offset_pct
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "wurren_hold_model_tb.sv", ROOT / "model" / "wurren_hold_model.sv",
            ROOT / "rtl" / "wh_control.sv"]
-CARRIER_PERIOD = 1.0 / CARRIER_HZ
 PAUSE = 3e-6
 LOCK_WINDOW = 300e-6
 
@@ -145,7 +144,8 @@ def lock_scenario(case, amplitude):
 
 
 def run_lock_case(executable, folder, case, amplitude):
-    """Lock time of one case in seconds; a missing lock counts as the whole window."""
+    """Lock time of one case in seconds, a missing lock counting as the whole window, and the run's
+    events with the time its steady carrier starts."""
     scenario, start = lock_scenario(case, amplitude)
     events = run_model(executable, folder, f"model_lock_{case}", scenario)
     _, field_on, field_off, _ = LOCK_CASES[case]
@@ -154,13 +154,63 @@ def run_lock_case(executable, folder, case, amplitude):
         if not first:
             raise MeasureError(f"{case}: the loop did not lock before the field left")
     found = lock_time(events, start)
-    return LOCK_WINDOW if found is None else found
+    return (LOCK_WINDOW if found is None else found), events, start
 
 
 def worst_lock_time(times):
     if not times:
         raise MeasureError("no lock time")
     return max(times.values())
+
+
+# AFTER THE FIRST LOCK
+LOCKED_SPAN = 20e-6                 # the model bench's run ends this long after the first LOCKD rise
+TEN_PERIODS = 10
+END_TOLERANCE = 1e-12               # the event log's resolution
+
+
+def first_lock(events, start):
+    rises = [edge for edge in events.edges("lockd") if edge >= start]
+    if not rises:
+        raise MeasureError("LOCKD never rises")
+    return rises[0]
+
+
+def lockd_falls(events, start, span=LOCKED_SPAN):
+    """LOCKD falls in the span after its first rise from start; the run must cover the span."""
+    rise = first_lock(events, start)
+    if events.end < rise + span - END_TOLERANCE:
+        raise MeasureError(f"the run ends {(rise + span - events.end) * 1e6:.3g} us before the span after lock")
+    return len([edge for edge in events.edges("lockd", rising=False) if rise < edge <= rise + span])
+
+
+def worst_ten_period_error_pct(edges, start, stop, periods=TEN_PERIODS):
+    """Largest |mean frequency error| over any run of ten CLKOUT periods from start to stop, in percent.
+
+    The edges must cover the window to within one period at each end, so a stopped clock fails.
+    """
+    inside = edges_between(edges, start, stop)
+    if len(inside) < periods + 1:
+        raise MeasureError(f"{len(inside)} CLKOUT edges from {start:.4g} s to {stop:.4g} s")
+    if inside[0] - start > CARRIER_PERIOD * 1.05 or stop - inside[-1] > CARRIER_PERIOD * 1.05:
+        raise MeasureError("CLKOUT stops inside the window")
+    if any(later - earlier > 2 * CARRIER_PERIOD for earlier, later in zip(inside, inside[1:])):
+        raise MeasureError("CLKOUT misses edges inside the window")
+    return max(error_pct(periods / (inside[index + periods] - inside[index]))
+               for index in range(len(inside) - periods))
+
+
+def locked_error_pct(events, start, span=LOCKED_SPAN):
+    rise = first_lock(events, start)
+    if events.end < rise + span - END_TOLERANCE:
+        raise MeasureError(f"the run ends {(rise + span - events.end) * 1e6:.3g} us before the span after lock")
+    return worst_ten_period_error_pct(events.edges("clkout"), rise, rise + span)
+
+
+def worst_figure(figures):
+    if not figures:
+        raise MeasureError("no figure to take the worst of")
+    return max(figures.values())
 
 
 # HOLD THROUGH A PAUSE

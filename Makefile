@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CORNERS   = tt ss_cold ff_hot
 RECORDED  = build/recorded
 
-.PHONY: all logic test hold signoff recorded crossings sense-lag clean
+.PHONY: all logic test hold signoff recorded crossings sense-lag acquisition clean
 
 all: hold
 
@@ -80,6 +80,14 @@ sense-lag: $(foreach corner,$(CORNERS),$(RECORDED)/sense_lag_$(corner).txt)
 
 $(RECORDED)/sense_lag_%.txt:
 	$(call crossings_run,sense_lag)
+
+# ACQUISITION
+# The whole circuit from PD's release on a steady carrier until 8 us after LOCKD's first rise:
+# LOCKD's falls after it and the worst ten-period CLKOUT error. One to three hours of one core each.
+acquisition: $(foreach corner,tt ss_cold,$(RECORDED)/acquisition_$(corner).txt)
+
+$(RECORDED)/acquisition_%.txt: | logic
+	$(call crossings_run,acquisition)
 
 clean:
 	rm -rf build

@@ -64,7 +64,7 @@ Xnd dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * Five more units charge C_LD under ERR while x is low, so lock is declared only below an ERR
 * duty of 0.1/6 (1.7%, 1.2 ns a period) and lost above 0.1/1 (10%). At LOCKD the pump's step
 * from 4 to 1 uA needs four times the phase error to hold the frequency, so the loss criterion
-* lies six times above the declaration, and the kick (3 uA R times the duty) stays near 0.2%.
+* lies six times above the declaration, and the kick (3 uA R times the duty) stays under 0.3%.
 Xet_p1 et_b ERR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xet_p2 et_b xb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xet_n1 et_b ERR et_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -62,7 +62,7 @@ Charge pump, loop filter, bias and lock detector
 - **Park stalled and slow.** The park switches passed levels near VDD/2 and stalled VCTRL near 1.1 V at ss_cold. The divider measured 502 kohm per half at tt, and its quoted time constant left out the filter's 50 kohm, so parking took 170 to 259 us. VCTRL is now the divider's tap with its switches at the rails, at 2 x 151 kohm. It parks within 53 to 75 us and draws about 6 uA at 1.8 V while parked.
 - **Replica buffer did not track high at ss_cold.** The buffer that holds the idle pump node at VCTRL stopped following above 0.96 V. LVT PMOS loads keep it within 35 mV from 0.4 V to VDD - 0.4 V.
 - **UP/DN mismatch over 5% in sampling.** With 2/4 and 1/4 um units, 3 of 20 samples exceeded 5% at tt. Four times the unit area gives about 1.6% sigma.
-- **LOCKD before the phase settled.** A whole-circuit run of 29 us at tt (PD released on a steady 10 mV carrier with VCTRL parked) raised LOCKD 12.4 us after the release with 3.5 ns of phase error left on the filter's R C1 tail. The detector charged C_LD by 1 uA under ERR against a 0.1 uA discharge, so it declared lock below about 9% ERR duty and lost it above the same duty. At LOCKD the pump steps from 4 to 1 uA, and holding the frequency on the same C1 voltage then needs four times the phase error, so the proportional term fell by 3 uA x R x 4.7% (about 7 mV) and CLKOUT ran +0.68% and then -1.24%. The phase error grew past 9%, and LOCKD fell at 14.7 us and rose again at 16.4 us (1.12% worst over ten periods; ss_cold and ff_hot did the same). The model did not show it, because its clamp held C_LD at the level reached with ERR held high (1.03 V at tt), where the transistors rest near the precharge level while tracking, so it declared lock 3 us later on a smaller error. The fix makes the criterion asymmetric: five more charge units add to C_LD under ERR only while the detector's state is unlocked, so lock is declared below 1.6% ERR duty (0.082 uA against 5.16 uA at tt) and lost above 8.6% (against 0.95 uA), 5.4 times higher. The kick at the step is then at most 3 uA x R x 1.6%, about 2.2 mV or 0.28% at tt. The discharge, and so the declare time after ERR stops (1.94 us at tt, 2.35 us at ss_cold, lock detector deck and model bench), is unchanged. The model now takes the tracking charge and an exponential clamp fitted at the start of the discharge and under 5% ERR pulses (59 mV an e-fold at tt), which gives 1.83 us for the 1.94 us declare time. With the old criterion put back into it (tracking charge equal to the locked one, tt block parameters), the model showed the fault as the transistors did: first lock 11.4 to 12.2 us, one fall, the last rise 16.0 to 16.7 us, 1.08 to 1.10% worst over ten periods. With the fix the model bench gives no fall and at most 0.113% (tt), 0.079% (ss_cold) and 0.121% (ff_hot) in the 20 us after the first lock, in every lock case, and lock times of 23.6, 46.5 and 31.2 us.
+- **LOCKD before the phase settled.** A whole-circuit run of 29 us at tt (PD released on a steady 10 mV carrier with VCTRL parked) raised LOCKD 12.4 us after the release with 3.5 ns of phase error left on the filter's R C1 tail. The detector charged C_LD by 1 uA under ERR against a 0.1 uA discharge, so it declared lock below about 9% ERR duty and lost it above the same duty. At LOCKD the pump steps from 4 to 1 uA, and holding the frequency on the same C1 voltage then needs four times the phase error, so the proportional term fell by 3 uA x R x 4.7% (about 7 mV) and CLKOUT ran +0.68% and then -1.24%. The phase error grew past 9%, and LOCKD fell at 14.7 us and rose again at 16.4 us (1.12% worst over ten periods; ss_cold and ff_hot did the same). The model did not show it, because its clamp held C_LD at the level reached with ERR held high (1.03 V at tt), where the transistors rest near the precharge level while tracking, so it declared lock 3 us later on a smaller error. The fix makes the criterion asymmetric: five more charge units add to C_LD under ERR only while the detector's state is unlocked, so lock is declared below 1.6% ERR duty (0.082 uA against 5.16 uA at tt) and lost above 8.6% (against 0.95 uA), 5.4 times higher. The kick at the step is then at most 3 uA x R x 1.6%, about 2.2 mV or 0.28% at tt. The discharge, and so the declare time after ERR stops (1.94 us at tt, 2.35 us at ss_cold, lock detector deck and model bench), is unchanged. The model now takes the tracking charge and an exponential clamp fitted at the start of the discharge and under 5% ERR pulses (59 mV an e-fold at tt), which gives 1.83 us for the 1.94 us declare time. With the old criterion put back into it (tracking charge equal to the locked one, tt block parameters), the model showed the fault as the transistors did: first lock 11.4 to 12.2 us, one fall, the last rise 16.0 to 16.7 us, 1.08 to 1.10% worst over ten periods. With the fix the model bench gives no fall and at most 0.113% (tt), 0.079% (ss_cold) and 0.121% (ff_hot) in the 20 us after the first lock, in every lock case, and lock times of 23.6, 46.5 and 31.2 us. On transistors the acquisition bench (whole circuit, tt) raised LOCKD 24.0 us after the release, with no fall in the 8 us after it and 0.140% worst over ten periods (+0.156% over the first 0.5 us after the step). The hold bench at ss_cold, which starts with C_LD precharged, still raised LOCKD at 2.88 us, before its pause, and met every row.
 
 Logic flow
 ----------

@@ -34,12 +34,16 @@ xvco vdd 0 vctrl pd ibv ck wh_vco
 xck ck 0 0 vdd vdd ckb sky130_fd_sc_hd__clkbuf_4
 cck ck 0 20f
 
-* LIMITER with a 10 mV carrier through 1 kohm, and its REF load
+* LIMITER AND SENSE on one line, with a 10 mV carrier through 1 kohm, and their loads
 bsrc src 0 v = {0.01*sin(2*pi*13.56e6*time)}
 rsrc src in 1k
 xlim vdd 0 in ref pd ibl wh_limiter
 xref ref 0 0 vdd vdd refb sky130_fd_sc_hd__buf_2
 cref ref 0 20f
+xsense vdd 0 in sense pd ibl wh_sense
+xflop vdd sense vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtn_1
+csense sense 0 20f
+cibl ibl 0 20f
 
 .control
 set num_threads=1

@@ -80,21 +80,26 @@ foreach mv 12 20 30 50 100 300 1000
     end
 
     * STEADY CARRIER
-    * Twenty carrier periods before tp must give exactly twenty SENSE rises.
+    * Each of the twenty carrier periods before tp, taken from a falling zero crossing of the
+    * carrier, must hold exactly one SENSE rise, so a missed period and a double toggle in
+    * another cannot cancel.
     let tfirst = tp - 20*period
-    let rises = 0
-    let k = 1
-    while k le 40
+    let bad = 0
+    let k = 0
+    while k lt 20
+      let t0 = tfirst + k*period
+      let t1 = t0 + period
       let tx = -1
-      meas tran tx when v(sense)=$&vth rise=$&k from=$&tfirst to=$&tp
-      if tx lt tfirst
-        break
+      let tx2 = -1
+      meas tran tx when v(sense)=$&vth rise=1 from=$&t0 to=$&t1
+      meas tran tx2 when v(sense)=$&vth rise=2 from=$&t0 to=$&t1
+      if (tx lt t0) or (tx2 gt t0)
+        let bad = bad + 1
       end
-      let rises = rises + 1
       let k = k + 1
     end
-    echo "carrier_rises_{$mv}mv_{$tns}ns = $&rises"
-    if rises ne 20
+    echo "carrier_bad_periods_{$mv}mv_{$tns}ns = $&bad"
+    if bad gt 0
       let missed = missed + 1
     end
 

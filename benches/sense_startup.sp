@@ -1,13 +1,16 @@
 SENSE start-up after power-down and its supply current
 
-* PD falls at 1 us through a logic cell, and the bias line starts to sink with it. wh_sense has a
-* supply of its own, so its current is read apart from the limiter's.
+* PD falls at 1 us through a logic cell. IBIAS is 5 uA from VDD, and wh_bias feeds the limiter and
+* SENSE on one line, as in the top level. wh_sense has a supply of its own, so its current is read
+* apart from the limiter's.
 .param tpd=1u
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 vpdn pdn 0 pwl(0 0 {tpd} 0 {tpd+0.1n} {vdd})
 xpd pdn 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-ibl ibl 0 pwl(0 0 {tpd} 0 {tpd+0.1n} 5u)
+iref vdd ibias 5u
+xbias vdd 0 ibias pd vdd vdd vdd ibl wh_bias
+cwire_ibl ibl 0 20f
 vsrc src 0 sin(0 0.01 13.56e6 0)
 rsrc src in 1k
 xlim vdd 0 in ref pd ibl wh_limiter

@@ -92,3 +92,10 @@ Whole circuit and benches
 - **Two runs of one bench collide.** Two ``signoff sim`` runs of the same bench share one run folder. A second, concurrent run gets its own with ``--out``.
 - **Vectors of an earlier run read as empty.** A deck that measured after its second transient read the first run's plot. Levels are taken again after each run.
 - **Asynchronous resets never fired in the RTL bench.** A variable initialised to 1 at time zero gives no edge, so the flip-flops stayed unknown. PD now rises after time zero.
+
+SENSE offset at the smallest carrier
+------------------------------------
+
+At 10 mV the coupled carrier at SENSE's comparator is about 7 mV peak, and the comparator's own offset, about 3.95 mV sigma at its input (30 DC mismatch samples at tt, mostly the 1 um2 PMOS load mirror and the second stage), can put both trip points beyond the carrier's peak. The steady bench (``sense_steady``, 20 samples at tt, ss_cold and ff_hot) shows SENSE stuck or missing periods in 14 of 60 sample runs. The note on pause sensing wrongly held that this offset shifts both thresholds together and does not matter.
+
+- Attempt 1: a resistor-loaded LVT preamplifier (48/2 pair, 200 kohm loads, gain about 12) ahead of the comparator and a larger coupling capacitor. The offset fell to about 1.1 mV sigma and no period was missed in any sample, but the threshold node follows the input by about half through the pair's gates, so W/A fell to 0.11 to 0.45, SENSE's start-up read 10.53 us at ss_cold (limit 10 us), one ff_hot sample kept 23.4% duty, and the lag at 1 V grew to 12 to 15 ns. It was not taken. The drag must be cut (the threshold's coupling kept off the pair's gates) before the offset fix can land.

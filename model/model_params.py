@@ -423,7 +423,7 @@ def comparator_lag(amplitude, hysteresis=LIMITER_HYSTERESIS, offset=LIMITER_OFFS
 # carrier, the floor and the envelope's rise and decay on a 12 mV one (where the amplified reading
 # sets the window and does not saturate), and the lag at whichever of the two is nearer the run's.
 RINGING_DECK = Path(__file__).resolve().parent.parent / "benches" / "ringing.sp"
-RINGING_SEARCHES = ("tx", "tdecay")  # measures that the bench's edge searches expect to fail
+RINGING_SEARCHES = ("tx", "tx2", "tdecay")  # measures that the bench's edge searches expect to fail
 SENSE_SMALL_MV = 12
 SENSE_LARGE_MV = 100
 ENVELOPE_SETTLED = 31.5           # carrier periods from the carrier's start to the bench's reading

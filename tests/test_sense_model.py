@@ -149,3 +149,15 @@ def test_model_sense_follows_the_carrier_and_stops_at_the_pause(tmp_path, model_
     assert len(before) == 20
     assert not [edge for edge in rises + events.edges("sense", rising=False) if pause_start < edge < pause_end]
     assert model_sim.enable_delay(events, pause_start) < 3 * CARRIER_PERIOD
+
+
+# RINGING DECK SEARCHES
+def test_model_accepts_the_same_failed_searches_as_the_ringing_bench():
+    # The model runs the ringing bench itself, so a search that the bench adds and that the signoff
+    # configuration lets fail must be accepted here too, or the model bench stops at the first empty period.
+    import tomllib
+    from pathlib import Path
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "wurren_hold.toml").read_text())
+    ringing = [bench for bench in config["bench"] if bench["name"] == "ringing"]
+    assert len(ringing) == 1
+    assert set(model_params.RINGING_SEARCHES) == set(ringing[0]["may_fail"])

@@ -261,3 +261,53 @@ Minor points of that review:
 - The falling-edge samples come a quarter period after REF's rises only, because REF's falls move with its duty. The lag bench takes SENSE's falls from half a period after REF's rise, so the table holds that.
 - The falling-edge stream alone keeps 5 ns at 10 mV at ff_hot, not 6 to 7 ns. The note gives 5 to 7.5 ns.
 - The reviewer checked with Icarus that ENABLE falls at the third CK falling edge after SENSE's last edge at equal lags from 0 to 37 ns and 13 split lags, with pauses at both crossings, that a lone SENSE pulse of 2 to 40 ns gives at most two valid pairs, that PD at 41 CK phases resets every sampler register, and that each sample is read only half a CK period or more after it is taken. The gate netlist, the flow and metastability were not part of that check.
+
+Review of the corners landing
+-----------------------------
+
+The landing that closed the corners on the schematic was read as at a design review, with review runs on a copy: the hold at ss_cold and at 8 mV, and the ringing deck with mismatch at the smallest carriers. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - RV1
+     - At 10 mV, in two of ten mismatch samples, SENSE never toggled at any corner: its comparator's small PMOS load mirror and second stage referred 2 to 3.5 mV sigma to the input against a window of about +/-1.2 mV. On the whole circuit, ENABLE then fell on a steady carrier before any pause. The review's hold samples 3 and 4 started off frequency, because the VCTRL search drew its own VCO's mismatch.
+     - high
+     - The comparator's pair is now resistor-loaded (32/2 LVT, 150 kohm), a second resistor-loaded stage follows, and the mirror stage comes last, where its offset no longer counts: 0.96 mV sigma at the input (30 DC samples at tt). Cc grew so that about 0.75 of the carrier reaches the comparator. The hold's mismatch samples start from a VCTRL corrected on the same die (the first run is repeated at it). The steps and the attempt that was not taken are in ``doc/failures.rst``.
+     - Project rows ``sense_periods_mismatch``, ``sense_duty_low_mismatch`` and ``sense_duty_high_mismatch`` (20 samples at 10 mV, every corner), and their 8 mV stretch rows; ``make hold-mismatch`` (five samples at tt, whole circuit, ``doc/recorded.rst``).
+   * - RV2
+     - The model tied SENSE to REF's fixed window, so at 1 V with 500 ns ringing the model's ENABLE came about 1 us late.
+     - medium
+     - ``wh_sense_model`` follows the envelope (peak follower with attack and release, window max(floor, ratio times envelope), delay), with every parameter from the ringing bench at the corner (``doc/model.rst``).
+     - Project row ``model_enable_agreement``: the model's ENABLE delay against the transistors' at 100 mV with ringing, every corner.
+   * - RV3
+     - The hold figures did not count the gaps at a window's ends, and their tests passed with the lock error forced to 0 and the pause window moved. Repeated column names merged.
+     - medium
+     - The end gaps count in the mean frequency and the period deviation; repeated names are rejected.
+     - The measurement's own tests, which fail the three mutants (lock error 0, moved window, stopped clock).
+   * - RV4
+     - SENSE's start-up bench took its bias from an ideal step, and the bias settling bench left SENSE off the limiter's line.
+     - medium
+     - Both benches feed the limiter and SENSE from ``wh_bias`` on one line.
+     - Rows ``sense_startup`` and ``bias_settle`` at every corner; the crossing runs in ``doc/recorded.rst``.
+   * - RV5
+     - In power-down the park divider draws 5 to 7 uA, while the README said every current was off.
+     - low
+     - Parking stays in power-down, because from a rail the lock would take longer than the lock-time row allows; the current is printed and stated.
+     - Project row ``pd_current`` (at most 10 uA) at every corner; the README.
+   * - RV6
+     - The C2 fault patch's comment gave the wrong value, and the pump fault could be caught by the model's range check instead of the phase margin.
+     - low
+     - The comment is corrected; the pump fault is now narrow bias-line diodes, which lower the phase margin below 50 degrees at tt without tripping the range check.
+     - The faults stage of ``signoff run``.
+   * - RV7
+     - From power-down with a steady 10 mV carrier, LOCKD rose while the phase was still settling, the pump's current step kicked CLKOUT by +0.68% and -1.24%, and LOCKD fell and rose again.
+     - medium
+     - While unlocked, the lock detector adds five charge units under ERR, so lock needs an ERR duty below about 1.6% and is lost above 8.6%; the model's lock detector follows it.
+     - Project rows ``lockd_steady`` and ``locked_error`` on the model at every corner; ``make acquisition`` (whole circuit from PD's release, ``doc/recorded.rst``).

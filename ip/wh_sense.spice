@@ -24,15 +24,17 @@ xrvb vb VSS VSS sky130_fd_pr__res_high_po_0p35 l=324
 xcvb vb VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * INPUT COUPLING
-* Cc into about 0.3 pF of gates passes 0.64 of the carrier and loads RFIN with about 0.18 pF.
-xcc IN ina sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrba vb ina VSS sky130_fd_pr__res_high_po_0p35 l=1260 ; 1.4 Mohm, 1.1 us with the node's 0.8 pF, as thr
+* Cc of about 0.97 pF against the node's gates and detector keeps about 0.75 of the carrier (7.3
+* to 8.4 mV peak of a 10 mV carrier), which the comparator's offset must stay well below, and loads
+* RFIN with about 0.25 pF.
+xcc IN ina sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrba vb ina VSS sky130_fd_pr__res_high_po_0p35 l=690 ; 0.77 Mohm, so ina rises with thr after PD (SENSE start-up 7.9 us at ss_cold; 10.6 us at 1 Mohm)
 xpda ina PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THRESHOLD NODE
 * thr sits at vb and steps by the detector readings through Cfb1 and Cfb2 on every SENSE edge.
-* Rb and the node's 0.7 pF give about 1.2 us, so the trip point held through a pause relaxes
-* slower than any ringing decays.
+* Rb and the node's capacitance (the comparator's gate included) give about 1.3 us, so the trip
+* point held through a pause relaxes slower than any ringing decays.
 xrbt vb thr VSS sky130_fd_pr__res_high_po_0p35 l=1500
 xct thr VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 xpdt thr PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -118,39 +120,59 @@ xt1hp h1 si f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.5
 xt1rn hr1 si f1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt1rp hr1 sbi f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xcfb2 f2 thr sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 ; amplified share, sets the window from 20 to 100 mV
+xcfb2 f2 thr sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 ; amplified share, sets the window from 20 to 100 mV; sized against the larger Cc, which passes more of the carrier to ina than to the gain-of-eight stage
 xt2hn h2 sbi f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2hp h2 si f2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2rn hr2f si f2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2rp hr2f sbi f2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPARATOR
-* The pair's offset moves both trip points against the ringing, which is centred on vb, so each
-* device is 32 um2. With 8 um2 devices two of five samples at ff_hot toggled on a 20 mV carrier's ringing.
-* Rc across the load's halves sets the first stage's gain near 20 and limits o1's swing, so o1 does
-* not slew rail to rail before the second stage trips. At 50 kohm the second stage's own offset left
-* SENSE's duty at 58% with a 12 mV carrier; 150 kohm gives 52%.
-xca o1d ina tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcb o1 thr tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xctla tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xctlb tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcla o1d o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclc o1d o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclb o1 o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcld o1 o1d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* At 10 mV the coupled carrier is about 7.5 mV peak and the half window near 1.5 mV, so the offset
+* referred to ina must stay near 1 mV sigma, or a sample's trip points both leave the carrier's
+* swing and SENSE stops. A PMOS mirror load of a fast size refers several mV to the input, so the
+* pair is resistor-loaded and the mirror comes two stages later, where its offset is divided by
+* the gain of both stages ahead (ina to o1 is 150 to 300 at the carrier, .ac at the three
+* corners). The pair keeps the tail current and length of the old single-stage comparator and is
+* 64 um2 a side: 0.96 mV sigma at tt (30 DC samples), mostly the pair. A larger pair loads thr
+* further and pulls it along with ina through the tail.
+xpa oa ina ta VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpb ob thr ta VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpta ta nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptb ta nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrla VDD oa VSS sky130_fd_pr__res_high_po_0p35 l=135 ; 150 kohm at 5 uA: 0.75 V drop, gain 10 to 12 at the carrier
+xrlb VDD ob VSS sky130_fd_pr__res_high_po_0p35 l=135
+
+* Second resistor-loaded stage at half the current and twice the load, so sa and sb sit at oa and
+* ob's level and the mirror stage's pair keeps its headroom at ss_cold.
+xsa sb oa ts VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb sa ob ts VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsta ts nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsa VDD sa VSS sky130_fd_pr__res_high_po_0p35 l=270 ; 300 kohm
+xrsb VDD sb VSS sky130_fd_pr__res_high_po_0p35 l=270
+
+* Mirror stage: differential to single-ended. Rc across the load's halves limits o1's swing, so o1
+* does not slew rail to rail before the second stage trips.
+xca o1d sb tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb o1 sa tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctl tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA
+xcla o1d o1d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclb o1 o1d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc o1 o1d VSS sky130_fd_pr__res_high_po_0p35 l=135
 
-* Second stage at the load's density against half the tail current, so it rests at balance.
-xc2p o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2q o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Second stage: four copies of the load against the 5 uA sink, so it rests at balance.
+xc2pa o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2pb o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2pc o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2pd o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2n o2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2off o2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; SENSE low in power-down
 
 * OUTPUT INVERTERS
-* o2 crosses mid-rail slowly, so the first inverter is long to limit its through current. At
-* minimum length it drew 5 uA of the block's 53 uA at ff_hot.
-xi1n si o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi1p si o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* o2 crosses mid-rail slowly, so the first inverter is longer than minimum to limit its through
+* current (5 uA at ff_hot at minimum length). At 1 um its gate slowed o2's fall, and SENSE's rise,
+* by about 0.7 ns more than at 0.5 um.
+xi1n si o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi1p si o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2n sbi si VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2p sbi si VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.84 ps=3.84
 xon SENSE sbi VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -77,11 +77,11 @@ Every locked row and every project row is met at tt, ss_cold and ff_hot, the str
 |---|---|---|
 | `wh_bias` | `ip/wh_bias.spice` | Mirrors IBIAS to the pump, lock detector, VCO floor and limiter. The mirror gates stay on the input diode through PD and each copy is switched off at its drain, so every line settles within 0.1 us of PD's release |
 | `wh_limiter` | `ip/wh_limiter.spice` | 2 pF input coupling, two gain stages set by capacitor ratios, Schmitt whose window is a resistor and capacitor ratio about a replica-held reference |
-| `wh_sense` | `ip/wh_sense.spice` | Pause comparator on the unclipped carrier: a window switched by its own output, set by the sum of two follower peak detectors (one behind a gain of eight), each against its replica, with a floor; W/A 0.30 to 0.39 from 20 mV to 1 V (see `doc/sense.rst`) |
+| `wh_sense` | `ip/wh_sense.spice` | Pause comparator on the unclipped carrier: a window switched by its own output, set by the sum of two follower peak detectors (one behind a gain of eight), each against its replica, with a floor; two resistor-loaded stages ahead of a mirror stage hold its offset near 1 mV sigma at the input, so it toggles on a 10 mV carrier in every mismatch sample (see `doc/sense.rst`) |
 | `wh_charge_pump` | `ip/wh_charge_pump.spice` | 1 uA, plus 3 uA by auxiliary switches while LOCKD is low, current steering with a replica node held at VCTRL, park divider tapped at VCTRL with its switches at the rails |
 | `wh_loop_filter` | `ip/wh_loop_filter.spice` | 50 kohm res_high_po, C1 = 151 pF and C2 = 0.6 pF cap_mim_m3_1 |
 | `wh_vco` | `ip/wh_vco.spice` | Degenerated V-I converter with a floor current, three differential current-steering stages, full-swing converter |
-| `wh_lock_detector` | `ip/wh_lock_detector.spice` | 1 pF integrated by ERR against a 0.1 uA discharge, Schmitt output |
+| `wh_lock_detector` | `ip/wh_lock_detector.spice` | 1 pF integrated by ERR against a 0.1 uA discharge, Schmitt output; while LOCKD is low five more charge units run under ERR, so lock is declared below about 1.6% ERR duty and lost above 8.6% |
 | `wh_control` | `rtl/wh_control.sv` | Divider, PFD whose clear a C-element holds until both flip-flops are low, SENSE sampler registered once on each CK edge, no-carrier count, RELOCK and PARK, synthesised to sky130_fd_sc_hd |
 | `wurren_hold` | `ip/wurren_hold.spice` | Top level with estimated wire loads and a clock buffer on CLKOUT |
 
@@ -104,7 +104,8 @@ make test     # the unit tests, then signoff run signoff/wurren_hold.toml whole
 |---|---|---|
 | `hold` | command, `benches/hold_bench.py` | The model's block runs (VCTRL for 27.12 MHz with the VCO's real load, pump, filter, lock detector, limiter window and delay), then the whole circuit from the locked loop-filter state with the carrier aligned to CLKOUT, 45 periods of carrier, the 3 us pause with 10% ringing in phase at both edges, and 1 us after, then the model from the same state |
 | `tracking` | command, `benches/tracking_bench.py` | Whole circuit from 20 mV above and below the locked VCTRL with LOCKD low, 3 us, the two runs side by side: supply current and the frequency error at the end |
-| `model` | command, `model/model_bench.py` | Block runs at the corner, then the real-number model's lock time (both orders of PD and field-on, and after a long absence) and the loop's phase margin at both pump currents |
+| `model` | command, `model/model_bench.py` | Block runs at the corner (SENSE's window, envelope and lag from the ringing deck at 12 mV and 100 mV among them), then the real-number model's lock time (both orders of PD and field-on, field late, and after a long absence), LOCKD's falls and the worst ten-period CLKOUT error in the 20 us after lock, and the loop's phase margin at both pump currents |
+| `pd_current` | command, `benches/pd_current_bench.py` | Whole circuit with PD high and a 10 mV carrier, IBIAS and the output loads on supplies of their own: the supply current in power-down |
 | `limiter_hysteresis` | deck | Two slow amplitude ramps, one from each output state, then REF's duty and delay at 10 mV |
 | `limiter_noise` | deck | `.noise` at the Schmitt input from 1 to 100 MHz, source included, with the poly resistors' share |
 | `startup` | deck | Limiter and VCO after PD falls, fed from `wh_bias` |
@@ -113,6 +114,7 @@ make test     # the unit tests, then signoff run signoff/wurren_hold.toml whole
 | `loop_filter` | deck | `.ac` of the filter with the VCO input and 0.3 pF of wiring |
 | `pfd_reset` | deck | The gate netlist alone, REF from 1 ns before to 1 ns after CLKOUT: shortest PFD clear and refires |
 | `ringing` | deck | `wh_limiter` and `wh_sense` on one carrier at 12, 20, 30, 50, 100, 300 and 1000 mV, the carrier stopped at a falling zero crossing with in-phase ringing of 10% decaying in 100 ns and 500 ns: SENSE edges later than a quarter period, missed carrier periods, window ratio at the input-referred trip points and envelope times; the 20 mV case over five mismatch samples |
+| `sense_steady` | deck | `wh_limiter` and `wh_sense` fed from `wh_bias` on a steady 10 mV (and 8 mV, stretch) carrier over 20 mismatch samples at every corner: periods without exactly one SENSE rise, lowest and highest duty |
 | `sense_startup` | deck | `wh_sense` fed from `wh_bias` after PD falls with a 10 mV carrier: time to steady toggling, supply current |
 | `logic` | command | Icarus testbench of `rtl/wh_control.sv` with its reset test |
 | `flow` | command, `benches/flow_bench.py` | The logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5% derate |
@@ -126,6 +128,9 @@ The carrier of every whole-circuit run is a chain of delayed SIN sources (`scrip
 ```
 make -k recorded    # whole circuit: 30 mV and 1 V with 500 ns ringing, pause at a rising crossing, card reply
 make -k crossings   # each block's shortest benches at the crossings
+make hold-mismatch  # the whole circuit at 10 mV in five mismatch samples at tt, each from its own locked VCTRL
+make acquisition    # the whole circuit from PD's release to 8 us after LOCKD's first rise, tt and ss_cold
+make sense-lag      # SENSE's lag behind REF from 5 mV to 1 V, steady and through a 50% reply
 ```
 
 ## Run times

@@ -78,6 +78,7 @@ Model
 - **Icarus 13 rejects array parameters.** The tuning table is generated as two functions indexed by point.
 - **A pump deck read v(vdd) before any analysis.** ngspice stopped with an invalid right-hand side. The deck now writes the corner's VDD into its alter lines.
 - **One 27-VCO tuning sweep ran past 3 minutes.** The table reuses the coarse grid of the locked-VCTRL search and adds one sweep 50 mV off it.
+- **The model and hold benches stopped on the ringing deck.** The ringing deck gained a search for a second SENSE rise in each carrier period, which fails by design, and the signoff configuration let it fail, but the model's own run of the same deck kept its older list of expected failures and stopped at the first period, so every model and hold row went unmeasured in the CI run of 2026-12-24 (exit 2). The model now takes the same list, and a unit test compares it with the configuration's.
 
 Whole circuit and benches
 -------------------------

@@ -21,7 +21,7 @@ Sampling
 
 The locked loop leaves REF's rising edges within about a nanosecond of CLKOUT's (0.3 to 0.8 ns ahead in the recorded reply run at tt), which are CK's rising edges, and CK's falling edges come a quarter carrier period later. SENSE does not switch on REF's edges. It follows them by the time the carrier takes to cross the window and by the comparator's delay, which grows as the overdrive falls. The table gives the lag of SENSE's rises behind REF's rise, and of its falls behind the moment half a period later, from the limiter-only lag bench (``make sense-lag``, schematic). Both are taken from REF's phase before the reply, because the loop follows REF's own lag in a dip only slowly. In a dip the window is still the unloaded one, so the lag grows, and the fall lags more than the rise.
 
-.. list-table:: SENSE lag behind REF (ns), steady carrier and through a 50% dip (``make sense-lag``, 2026-12-23, commit 63f5f0f)
+.. list-table:: SENSE lag behind REF (ns), steady carrier and through a 50% dip (``make sense-lag``, 2026-12-24, commit d18b6fd, schematic)
    :header-rows: 1
 
    * - Carrier
@@ -29,29 +29,29 @@ The locked loop leaves REF's rising edges within about a nanosecond of CLKOUT's 
      - ss_cold
      - ff_hot
    * - 1 V
-     - 4.2 to 7.2, dip 3.7 to 9.3
-     - 3.5 to 7.7, dip 3.2 to 9.4
-     - 4.8 to 7.3, dip 4.5 to 9.7
+     - 12.5 to 14.0, dip 11.1 to 16.0
+     - 14.3 to 16.2, dip 11.7 to 19.0
+     - 10.9 to 12.2, dip 10.2 to 13.9
    * - 100 mV
-     - 4.3 to 6.9, dip 3.7 to 10.7
-     - 4.5 to 8.3, dip 4.0 to 12.1
-     - 4.3 to 6.3, dip 3.8 to 9.8
+     - 11.2 to 13.3, dip 10.4 to 16.3
+     - 14.7 to 15.0, dip 12.0 to 18.9
+     - 9.2 to 11.6, dip 8.5 to 14.5
    * - 20 mV
-     - 9.2 to 10.8, dip 8.8 to 15.7
-     - 8.6 to 10.5, dip 8.2 to 15.6
-     - 10.0 to 11.9, dip 9.5 to 17.3
+     - 11.5 to 14.6, dip 11.0 to 17.9
+     - 13.2 to 15.4, dip 12.3 to 18.8
+     - 11.1 to 13.7, dip 10.5 to 17.3
    * - 10 mV
-     - 11.9 to 12.1, dip 11.4 to 23.8
-     - 11.3 to 11.6, dip 10.4 to 27.1
-     - 12.5 to 14.2, dip 11.7 to 23.6
+     - 10.9 to 14.2, dip 10.3 to 19.4
+     - 11.5 to 14.9, dip 10.8 to 19.9
+     - 11.4 to 14.2, dip 10.8 to 20.2
    * - 5 mV
-     - 12.5 to 16.5
-     - 12.3 to 18.1
-     - 15.2 to 15.9
+     - 10.7 to 13.9
+     - 11.1 to 14.9
+     - 11.7 to 14.5
 
-The lag spans 3 to 27 ns, more than a CK half period (18.4 ns), so neither CK edge stays clear of SENSE's edges at every amplitude. Samples on CK's falling edges alone keep 5 to 7.5 ns at 10 mV (5 ns at ff_hot), and a 50% card reply at 10 mV moved SENSE's fall past them, so the sample read high twice and ENABLE fell (``doc/failures.rst``). Samples on CK's rising edges alone would keep only 2.5 to 4 ns on a 1 V carrier. The logic therefore registers SENSE once on each CK edge, in one flip-flop per edge, and every decision uses the registered samples. Two samples count as equal only when the last two of both streams are, and a pair is valid when either stream's pair differs.
+With the three-stage comparator the lag spans 8.5 to 20.2 ns, where the single-stage comparator before it spanned 3 to 27 ns (``make sense-lag`` at commit 63f5f0f): the comparator's own delay, about 14 ns at 10 mV, now dominates the time the carrier takes to cross the window, so the lag moves less with amplitude and a dip. Every case counts 35 rises and 35 falls through the reply, where the earlier comparator missed one period in the 10 mV dip at ss_cold. The lag still comes within 1 ns of a CK falling edge (18.4 ns after the rising one) in the 10 mV dips, so neither CK edge alone is safe at every amplitude, and the logic registers SENSE once on each CK edge, in one flip-flop per edge, and every decision uses the registered samples. Two samples count as equal only when the last two of both streams are, and a pair is valid when either stream's pair differs.
 
-The two streams lie 18.4 ns apart. When SENSE's rise and fall lag alike, one of them samples at least 9 ns from SENSE's edges at any lag. A dip pulls the two apart, by up to 16.7 ns at 10 mV (ss_cold), and the falling-edge stream may then read SENSE high twice while the rising-edge stream still alternates. Taking each row's extremes with REF 0.7 ns ahead of CK's rise, the better stream keeps at least 7 ns at every amplitude and corner in the table (7.1 ns in the 100 mV dip at ss_cold). The streams fail together only if SENSE stays high or low for less than half a CK period, which needs its rise and fall to lag apart by more than 18.4 ns, or if SENSE misses a period. It does miss one in the 10 mV dip at ss_cold, at the first loaded half (34 rises where 35 are due), so there ENABLE would fall once. The tolerated depth of a reply therefore goes in the datasheet.
+The two streams lie 18.4 ns apart. When SENSE's rise and fall lag alike, one of them samples at least 9 ns from SENSE's edges at any lag. Taking each row's extremes with REF 0.7 ns ahead of CK's rise, the rising-edge stream keeps at least 7.8 ns at every amplitude and corner in the table (the 100 mV dip at ff_hot). The streams fail together only if SENSE stays high or low for less than half a CK period, which needs its rise and fall to lag apart by more than 18.4 ns (less than 10 ns apart in the table), or if SENSE misses a period, which no case of the table does. The tolerated depth of a reply still goes in the datasheet.
 
 The specification's outline has the VCO's falling edges sample the carrier, twice per carrier period, and two equal samples drop ENABLE. The falling-edge samples are kept as the outline has them, and the rising-edge samples are added, so two equal falling-edge samples drop ENABLE only when the rising-edge samples agree. Every ENABLE row is still met, within 0.15 ns of its one-stream figure in the clean-clone CI runs at 59e42f9 and 0cd893a, because the pause's ENABLE fall is set by the falling-edge stream, as shown below.
 

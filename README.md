@@ -1,6 +1,6 @@
 # WURREN-HOLD
 
-WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcontroller with an ISO/IEC 14443 Type A contactless interface. It recovers the reader's carrier clock with no crystal and no local reference, and keeps it within 0.6% through the 3 us pauses of 100% ASK. It is a charge-pump PLL whose VCO runs at 27.12 MHz and is halved for the output. Both edges of the VCO sample a comparator (SENSE) whose window follows the carrier's envelope, so a missing carrier edge is seen within a quarter period and the tank's ringing after the carrier stops is not taken for carrier. SENSE follows the carrier by 3 to 27 ns over amplitude, corner and a card reply's dips, and one of the two sample streams, 18.4 ns apart, always lies clear of its edges. Two equal samples in a row in both streams drop ENABLE, which holds the phase-frequency detector in reset and freezes the pump, and eight valid sample pairs in a row raise it again.
+WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcontroller with an ISO/IEC 14443 Type A contactless interface. It recovers the reader's carrier clock with no crystal and no local reference, and keeps it within 0.6% through the 3 us pauses of 100% ASK. It is a charge-pump PLL whose VCO runs at 27.12 MHz and is halved for the output. Both edges of the VCO sample a comparator (SENSE) whose window follows the carrier's envelope, so a missing carrier edge is seen within a quarter period and the tank's ringing after the carrier stops is not taken for carrier. SENSE follows the carrier by 8.5 to 20.2 ns over amplitude, corner and a card reply's dips, and one of the two sample streams, 18.4 ns apart, always lies clear of its edges. Two equal samples in a row in both streams drop ENABLE, which holds the phase-frequency detector in reset and freezes the pump, and eight valid sample pairs in a row raise it again.
 
 ```
  RFIN ─1k─┬─▶ wh_limiter ──REF────▶┌────────── wh_control (sky130_fd_sc_hd) ───────────┐
@@ -16,48 +16,56 @@ WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcon
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-24 (commit 0cd893a; see Run times), which ended SIGNOFF PASS. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
+Every figure below is from the schematic (no block is drawn yet), from runs on the tree of commit d18b6fd on 2026-12-24: `signoff run signoff/wurren_hold.toml` whole, whose hold and model benches stopped on a model fault mended just before (the ringing deck's per-period second-rise search was not accepted as an expected failure), then `signoff sim signoff/wurren_hold.toml hold model` for those two, and `signoff sim signoff/wurren_hold.toml sense_steady` for SENSE's rows at 10 mV with their mismatch samples at all three corners (commit fa84304). The clean-clone CI run that checks them is described under Run times. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Pause error, 10 mV, last ten periods | at most 0.6 % | 0.01834 | 0.01346 | 0.01882 | schematic |
-| Pause error at typical, 10 mV (stretch) | at most 0.34 % | 0.01834 |  |  | schematic |
-| Pause error, 8 mV (stretch) | at most 0.6 % | 0.01885 |  |  | schematic |
-| ENABLE delay after the first missing edge, 10 mV | at most 150 ns | 62.66 | 63.63 | 60.84 | schematic |
-| ENABLE delay, 100 mV | at most 150 ns | 61.18 | 61.52 | 60.49 | schematic |
+| Pause error, 10 mV, last ten periods | at most 0.6 % | 0.02122 | 0.01552 | 0.02069 | schematic |
+| Pause error at typical, 10 mV (stretch) | at most 0.34 % | 0.02122 |  |  | schematic |
+| Pause error, 8 mV (stretch) | at most 0.6 % | 0.02053 |  |  | schematic |
+| ENABLE delay after the first missing edge, 10 mV | at most 150 ns | 62.75 | 63.72 | 60.91 | schematic |
+| ENABLE delay, 100 mV | at most 150 ns | 61.29 | 61.62 | 60.58 | schematic |
 | ENABLE early rises, 10 mV and 100 mV | at most 0 rises | 0 | 0 | 0 | schematic |
-| ENABLE return after the carrier, 10 mV | at most 12 periods | 8.195 | 8.204 | 8.17 | schematic |
-| Locked start residual | at most 0.03 % | 0.00478 | 0.003392 | 0.005173 | schematic |
-| Lock error before the pause, typical | at most 0.1 % | 0.00145 |  |  | schematic |
-| Lock error before the pause | at most 0.1 % | 0.00145 | 0.001478 | 0.003668 | schematic |
-| Largest period deviation | at most 5 % | 1.134 | 0.8054 | 1.135 | schematic |
+| ENABLE return after the carrier, 10 mV | at most 12 periods | 8.196 | 8.206 | 8.171 | schematic |
+| Locked start residual | at most 0.03 % | 0.005393 | 0.004383 | 0.005881 | schematic |
+| Lock error before the pause, typical | at most 0.1 % | 0.000285 |  |  | schematic |
+| Lock error before the pause | at most 0.1 % | 0.000285 | 0.004035 | 0.004098 | schematic |
+| Largest period deviation | at most 5 % | 1.127 | 0.7284 | 1.142 | schematic |
 | Limiter hysteresis | 3 to 7 mV | 4.758 | 4.28 | 5.753 | schematic |
 | Limiter hysteresis, 20 mismatch samples | 3 to 7 mV | 4.647 to 4.979 |  |  | schematic |
 | Limiter noise, 1 to 100 MHz, source included | at most 250 uVrms | 120.5 | 98.41 | 146.5 | schematic, .noise |
 | Limiter start-up after PD | at most 10 us | 1.664 | 1.96 | 1.295 | schematic |
 | VCO start-up after PD, lowest VCTRL | at most 2 us | 0.02101 | 0.02705 | 0.02101 | schematic |
 | Loop filter C1/C2 with VCO input and wiring | at least 100 | 164.6 | 170.3 | 158 | schematic, .ac |
-| Supply current while tracking | at most 450 uA | 276.6 |  |  | schematic |
-| Lock time, field-on to LOCKD (model) | at most 100 us | 15.77 | 37.07 | 25.08 | model |
+| Supply current while tracking | at most 450 uA | 287.5 |  |  | schematic |
+| Lock time, field-on to LOCKD (model) | at most 100 us | 23.6 | 46.51 | 31.2 | model |
 | Phase margin, 1 uA and 4 uA (model) | at least 50 deg | 74.63 | 75.44 | 74.85 | model |
-| Model against transistors, end of pause | at most 0.2 % | 0.001234 | 0.001602 | 0.005727 | model and schematic |
+| Model against transistors, end of pause | at most 0.2 % | 0.004115 | 0.003654 | 0.007604 | model and schematic |
+| Model's ENABLE delay against the transistors', 100 mV (project row) | at most 10 ns | 0.1351 | 0.1785 | 0.7454 | model and schematic |
+| LOCKD falls in the 20 us after lock, each lock case (model, project row) | at most 0 falls | 0 | 0 | 0 | model |
+| Worst ten-period CLKOUT error after lock (model, project row) | at most 0.6 % | 0.1131 | 0.0785 | 0.1212 | model |
 | Logic bench failures | at most 0 failures | 0 |  |  | Icarus, RTL |
 | Unknown outputs after reset | at most 0 outputs | 0 |  |  | Icarus, RTL |
 | Logic setup slack, slow corner, 5% derate | at least 0 ns | 7.471 |  |  | routed logic |
 | Logic hold slack, fast corner, 5% derate | at least 0 ns | 0.167 |  |  | routed logic |
 | Logic routing, DRC and antenna violations | at most 0 violations | 0 |  |  | routed logic |
-| Pull-in from 20 mV either side (project row) | at most 0.25 % | 0.08347 | 0.07645 | 0.1342 | schematic |
+| Pull-in from 20 mV either side (project row) | at most 0.25 % | 0.0847 | 0.07046 | 0.135 | schematic |
 | PFD refires without a clock edge (project row) | at most 0 pulses | 0 | 0 | 0 | gate netlist on transistors |
 | Shortest PFD clear (project row) | at least 0.45 ns | 0.6587 | 1.105 | 0.476 | gate netlist on transistors |
-| Bias line settling after PD (project row) | at most 0.1 us | 0.05577 | 0.05437 | 0.05746 | schematic |
+| Bias line settling after PD (project row) | at most 0.1 us | 0.05587 | 0.05497 | 0.05736 | schematic |
 | VCTRL to its park level from either rail (project row) | at most 100 us | 63.98 | 74.94 | 52.78 | schematic |
+| Supply current in power-down, 10 mV carrier (project row) | at most 10 uA | 5.873 | 4.924 | 8.002 | schematic |
 | Late SENSE edges, 12 mV to 1 V, 100 and 500 ns ringing (project row) | at most 0 edges | 0 | 0 | 0 | schematic |
 | Ringing cases with SENSE missing a carrier period (project row) | at most 0 cases | 0 | 0 | 0 | schematic |
-| SENSE start-up after PD, 10 mV (project row) | at most 10 us | 6.622 | 4.975 | 5.885 | schematic |
-| SENSE supply current (project row, stretch) | at most 45 uA | 40.44 | 37.7 | 44.52 | schematic |
 | Late SENSE edges at 20 mV, 5 mismatch samples (project row) | at most 0 edges | 0 |  |  | schematic |
+| SENSE periods without one rise, 10 mV, 20 mismatch samples (project row) | at most 0 periods | 0 | 0 | 0 | schematic |
+| SENSE duty, 10 mV, 20 mismatch samples (project row) | 30 to 70 % | 32.05 to 55.12 | 32.11 to 55.15 | 31.51 to 55.81 | schematic |
+| SENSE periods without one rise, 8 mV, 20 samples (project row, stretch) | at most 0 periods | 0 |  |  | schematic |
+| SENSE duty, 8 mV, 20 samples (project row, stretch) | 30 to 70 % | 27.66 to 57.78 (missed) |  |  | schematic |
+| SENSE start-up after PD, 10 mV (project row) | at most 10 us | 6.682 | 8.158 | 5.205 | schematic |
+| SENSE supply current (project row, stretch) | at most 45 uA | 46.05 (missed) | 42.43 | 49.64 (missed) | schematic |
 
-Every locked row and every project row is met at tt, ss_cold and ff_hot, the stretch rows included. The whole circuit locks to a 10 mV carrier, drops ENABLE 60 to 64 ns after the first missing edge at 10 mV and 100 mV, holds CLKOUT within 0.02% through the pause at every corner and raises ENABLE again 8.2 periods after the carrier returns. SENSE draws 37.7 to 44.5 uA, and the macro 276.6 uA while tracking at tt against 450 uA. Two design targets of SENSE stay open on the pending list (the window ratio at the crossings and in one mismatch sample, and the envelope's rise and decay times). A recorded 50% card reply keeps ENABLE high at 10 mV and 100 mV (tt), since the sampler reads SENSE on both CK edges. The cases run outside CI (500 ns ringing at 30 mV and 1 V, a pause at a rising crossing, a card reply, the crossings of the operating ranges) are in `doc/recorded.rst`. The VCO's jitter is not estimated yet, and no block is drawn, so no figure comes from an extracted layout.
+Every locked row and every project row is met at tt, ss_cold and ff_hot. Two stretch rows are missed: SENSE's duty at 8 mV falls to 27.7% in one of 20 samples, and SENSE draws 46 and 49.6 uA at tt and ff_hot against the 45 uA aimed at, since its comparator now has two resistor-loaded stages ahead of the mirror stage. The whole circuit locks to a 10 mV carrier, drops ENABLE 61 to 64 ns after the first missing edge at 10 mV and 100 mV, holds CLKOUT within 0.022% through the pause at every corner and raises ENABLE again 8.2 periods after the carrier returns. SENSE toggles once in every period of a steady 10 mV carrier in all 60 mismatch sample runs (0.96 mV sigma of comparator offset at the input, 30 DC samples at tt). The macro draws 287.5 uA while tracking at tt against 450 uA, and 4.9 to 8.0 uA in power-down, nearly all of it the park divider, which holds VCTRL at its park level through PD so that the lock time stays within its row. Three design targets of SENSE stay open on the pending list (the window ratio, the envelope's rise and decay times, and how long SENSE holds its state in a pause against its offset). The cases run outside CI (500 ns ringing at 30 mV and 1 V, a pause at a rising crossing, a card reply, the crossings of the operating ranges, the hold over mismatch, the acquisition from PD) are in `doc/recorded.rst`. The VCO's jitter is not estimated yet, and no block is drawn, so no figure comes from an extracted layout.
 
 ## Ports
 
@@ -66,7 +74,7 @@ Every locked row and every project row is met at tt, ss_cold and ff_hot, the str
 | VDD, VSS | supply | 1.62 V to 1.98 V, -40 C to 85 C |
 | RFIN | analog input | carrier from the antenna through 1 kohm, 10 mV peak and up, AC-coupled inside |
 | IBIAS | current input | 5 uA from VDD into an NMOS diode |
-| PD | digital input | power-down, active high: currents off, VCTRL parked, LOCKD, ENABLE and CLKOUT low |
+| PD | digital input | power-down, active high: every bias current off, VCTRL parked by a divider that draws 5 to 8 uA, LOCKD, ENABLE and CLKOUT low |
 | CLKOUT | digital output | continuous 13.56 MHz clock |
 | LOCKD | digital output | high while the loop is judged locked |
 | ENABLE | digital output | low while the pump is frozen (a pause, or no carrier) |

@@ -280,7 +280,7 @@ The landing that closed the corners on the schematic was read as at a design rev
      - At 10 mV, in two of ten mismatch samples, SENSE never toggled at any corner: its comparator's small PMOS load mirror and second stage referred 2 to 3.5 mV sigma to the input against a window of about +/-1.2 mV. On the whole circuit, ENABLE then fell on a steady carrier before any pause. The review's hold samples 3 and 4 started off frequency, because the VCTRL search drew its own VCO's mismatch.
      - high
      - The comparator's pair is now resistor-loaded (32/2 LVT, 150 kohm), a second resistor-loaded stage follows, and the mirror stage comes last, where its offset no longer counts: 0.96 mV sigma at the input (30 DC samples at tt). Cc grew so that about 0.75 of the carrier reaches the comparator. The hold's mismatch samples start from a VCTRL corrected on the same die (the first run is repeated at it). The steps and the attempt that was not taken are in ``doc/failures.rst``.
-     - Project rows ``sense_periods_mismatch``, ``sense_duty_low_mismatch`` and ``sense_duty_high_mismatch`` (20 samples at 10 mV, every corner), and their 8 mV stretch rows; ``make hold-mismatch`` (five samples at tt, whole circuit, ``doc/recorded.rst``).
+     - Project rows ``sense_periods_mismatch``, ``sense_duty_low_mismatch`` and ``sense_duty_high_mismatch`` (20 samples at 10 mV, every corner), and their 8 mV stretch rows; ``make hold-mismatch`` (five samples at tt, whole circuit), whose one run so far stopped at the bench's time limit and stays open in ``signoff/pending`` (``doc/recorded.rst``).
    * - RV2
      - The model tied SENSE to REF's fixed window, so at 1 V with 500 ns ringing the model's ENABLE came about 1 us late.
      - medium
@@ -310,4 +310,4 @@ The landing that closed the corners on the schematic was read as at a design rev
      - From power-down with a steady 10 mV carrier, LOCKD rose while the phase was still settling, the pump's current step kicked CLKOUT by +0.68% and -1.24%, and LOCKD fell and rose again.
      - medium
      - While unlocked, the lock detector adds five charge units under ERR, so lock needs an ERR duty below about 1.6% and is lost above 8.6%; the model's lock detector follows it.
-     - Project rows ``lockd_steady`` and ``locked_error`` on the model at every corner; ``make acquisition`` (whole circuit from PD's release, ``doc/recorded.rst``).
+     - Project rows ``lockd_steady`` and ``locked_error`` on the model at every corner; ``make acquisition`` (whole circuit from PD's release): at tt, before SENSE's comparator changed, LOCKD rose once at 24.0 us and CLKOUT kept within 0.14% after it; the ss_cold run is open in ``signoff/pending`` (``doc/recorded.rst``).

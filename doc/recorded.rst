@@ -6,7 +6,7 @@ These runs are too long for CI, or only needed once before the corners are close
 Crossings of the operating ranges
 ---------------------------------
 
-``make -k crossings`` runs each block's short benches at five extra corners of ``benches/crossings.toml``: the crossings of process, supply and temperature that the three sign-off corners leave out, and the passives' corner against the transistors'. The hysteresis rows also ran their 20 mismatch samples at each of these corners. Every locked row and every project row of these benches was met at every crossing. The SENSE rows were run again at the crossings after SENSE's last change (``signoff sim benches/crossings.toml ringing sense_startup --corner CORNER``, 2026-12-23, schematic), and the stretch row ``sense_supply`` (45 uA) is now met at every crossing. SENSE's window ratio, read at the input-referred trip points, leaves the aimed 0.3 to 0.4 at three crossings (0.26 with the passives low at ss_cold, 0.27 at ss_hot, 0.42 at ff_cold), while every ringing row is met. The PFD rows were run again on the gate netlist of the two-stream sampler (``signoff sim benches/crossings.toml pfd_reset --corner CORNER``, 2026-12-23, commit 63f5f0f) and gave the same figures to the digits shown. The other rows are from the earlier crossings run, whose blocks have not changed since.
+``make -k crossings`` runs each block's short benches at five extra corners of ``benches/crossings.toml``: the crossings of process, supply and temperature that the three sign-off corners leave out, and the passives' corner against the transistors'. The hysteresis rows also ran their 20 mismatch samples at each of these corners. Every locked row and every project row of these benches was met at every crossing. The SENSE rows and the bias settling row were run again at the crossings after the comparator became three stages (``signoff sim benches/crossings.toml ringing sense_startup bias_settle sense_steady --corner CORNER``, 2026-12-24, commit d18b6fd, schematic; the mismatch rows ran their samples at each crossing). SENSE toggles once in every period of a steady 10 mV carrier in all 100 sample runs, with the duty between 31.1% and 57.8%. Two rows are missed at crossings. SENSE's late-edge row at 20 mV, bound at tt only, counts one edge in mismatch sample 1 at ff_cold, ff_hot_low and ss_cold with the passives low, with 100 ns and 500 ns ringing alike: SENSE flips once 1.3 to 1.7 us into the pause, after the ringing has died, because the held threshold and the input both relax to vb and this sample's comparator offset has the sign that meets the shrinking margin (the same sample flipped at 1.99 us at tt with a smaller Cfb2; ``doc/failures.rst``, and ``sense_pause_hold`` in ``signoff/pending``). The stretch row ``sense_supply`` (45 uA) is missed at ff_cold, ff_hot_low and ff_hot with the passives high (up to 48.5 uA). SENSE's window ratio lies between 0.31 and 0.59, inside the note's bound of 0.25 to 0.8 but above the aimed 0.3 to 0.4 at every crossing, and at 8 mV (stretch) the lowest duty falls to 25.9 to 28.0% in one sample at each crossing. The PFD rows were run again on the gate netlist of the two-stream sampler (``signoff sim benches/crossings.toml pfd_reset --corner CORNER``, 2026-12-23, commit 63f5f0f) and gave the same figures to the digits shown. The other rows are from the earlier crossings run, whose blocks have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -61,10 +61,10 @@ Crossings of the operating ranges
      - 0.48, 0
    * - Bias settling, us (0.1)
      - 0.060
-     - 0.051
+     - 0.085
      - 0.058
-     - 0.054
-     - 0.058
+     - 0.055
+     - 0.057
    * - Park time, us (100)
      - 79.8
      - 49.5
@@ -79,28 +79,40 @@ Crossings of the operating ranges
      - 0
    * - SENSE late edges at 20 mV over 5 mismatch samples (0)
      - 0
-     - 0
-     - 0
-     - 0
+     - 1
+     - 1
+     - 1
      - 0
    * - SENSE W/A at the trip points, 20 mV to 1 V (aim 0.3 to 0.4)
-     - 0.27 to 0.35
-     - 0.31 to 0.42
-     - 0.28 to 0.36
-     - 0.26 to 0.37
-     - 0.32 to 0.40
+     - 0.31 to 0.46
+     - 0.36 to 0.59
+     - 0.31 to 0.50
+     - 0.32 to 0.52
+     - 0.34 to 0.51
+   * - SENSE periods without one rise, 10 mV, 20 samples (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - SENSE duty, 10 mV, 20 samples, % (30 to 70)
+     - 31.8 to 55.7
+     - 32.9 to 56.1
+     - 31.1 to 56.0
+     - 32.6 to 57.8
+     - 33.1 to 55.3
    * - SENSE start-up, us (10)
-     - 6.70
-     - 5.37
-     - 5.52
-     - 2.70
-     - 9.28
+     - 8.45
+     - 5.21
+     - 5.28
+     - 5.13
+     - 8.68
    * - SENSE supply, uA (45, stretch)
-     - 38.6
-     - 42.8
-     - 40.7
-     - 38.6
-     - 43.4
+     - 43.8
+     - 48.5
+     - 46.2
+     - 43.6
+     - 48.4
 
 Whole circuit: strong carriers, a rising crossing and a card reply
 ------------------------------------------------------------------
@@ -215,13 +227,23 @@ The card-reply runs print what a reply can upset: ENABLE falls during the reply,
      - 0
      - 0.017
      - 0.20
+   * - 50% reply, 10 mV, three-stage SENSE (commit d18b6fd, 2026-12-24)
+     - tt
+     - 0
+     - 0.144
+     - 0.38
+   * - 50% reply, 100 mV, three-stage SENSE (commit d18b6fd, 2026-12-24)
+     - tt
+     - 0
+     - 0.018
+     - 0.19
    * - 50% reply, 10 mV, falling-edge samples alone (commit 2797232)
      - tt
      - 3
      - 0.062
      - 0.40
 
-With the two-stream sampler ENABLE stays high through the reply at 10 mV and at 100 mV. With the falling-edge samples alone ENABLE fell three times at 10 mV, once in each subcarrier cycle, for about 1.1 us each, because SENSE's fall came 58 to 61 ns after CLKOUT's rise in each loaded half, past the CK falling edge near 55 ns (see the failure note on the reply at 10 mV and the note on pause sensing). Now that the pump runs through the reply, the loop follows REF's own lag, which grows by up to 5.7 ns in each loaded half because the limiter is slower at 5 mV. CLKOUT's frequency, averaged over 0.3 us, then swings between -0.27% and +0.17% at the subcarrier rate, and ended the reply 0.144% off at 10 mV. The reply was recorded at tt only. The lag bench's 50% dip at 10 mV misses one SENSE period at ss_cold, where ENABLE would fall once.
+With the two-stream sampler ENABLE stays high through the reply at 10 mV and at 100 mV. With the falling-edge samples alone ENABLE fell three times at 10 mV, once in each subcarrier cycle, for about 1.1 us each, because SENSE's fall came 58 to 61 ns after CLKOUT's rise in each loaded half, past the CK falling edge near 55 ns (see the failure note on the reply at 10 mV and the note on pause sensing). Now that the pump runs through the reply, the loop follows REF's own lag, which grows by up to 5.7 ns in each loaded half because the limiter is slower at 5 mV. CLKOUT's frequency, averaged over 0.3 us, then swings between -0.27% and +0.17% at the subcarrier rate, and ended the reply 0.144% off at 10 mV. The reply was recorded at tt only. With the single-stage comparator the lag bench's 50% dip at 10 mV missed one SENSE period at ss_cold, where ENABLE would fall once; with the three-stage comparator every dip of the lag bench keeps every period at tt, ss_cold and ff_hot (``doc/sense.rst``), and the two reply runs were repeated on it (``make build/recorded/reply50_10mv_tt.txt build/recorded/reply50_100mv_tt.txt``, commit d18b6fd) with the rows above. Like the others, these runs print transistor figures only, so make reports them as failed.
 
 Every case meets every row it prints, and no early ENABLE rise is counted. With 1 V and 500 ns ringing REF goes on toggling for about 2 us after the carrier stops, while SENSE stops at once, and ENABLE falls within 60 ns at every corner. With REF standing in for SENSE, the same case had ENABLE falling after 1153 ns at tt and 938 ns at ss_cold, with an early rise (an earlier run, before SENSE was connected).
 
@@ -271,3 +293,14 @@ Time step and solver
      - -0.027
 
 The VCTRL search and the model's tuning table run one VCO a deck. With fifteen VCOs in one deck every VCO's edge sets the time step for all of them, and the coarse sweep took 3.4 minutes at tt against 37 s for fifteen decks of one. The one-VCO decks read 0.005% higher at 0.3 V and 0.012 to 0.023% lower from 0.8 V up than the fifteen-VCO deck of the clean-clone CI run (tt, same step, solver and trtol; a script run against that run's waves), which is within the scatter between runs of the table above. One VCO a deck is also how ``benches/vco_step.sp`` reads the step error.
+
+Hold over mismatch
+------------------
+
+``make hold-mismatch`` runs the whole circuit at 10 mV in five mismatch samples at tt, each from a VCTRL corrected on its own die (the first run is repeated at it). It was run once on 2026-12-24 at commit d18b6fd, beside the reply, lag, crossing and acquisition runs on the same eight cores, and all five samples stopped at the bench's 60-minute limit inside the whole-circuit transient, so it gave no figure; the nominal run of the same target met every row (pause error 0.0212%, ENABLE 62.7 ns). It has to be run again on an idle machine, and stays open in ``signoff/pending`` (``hold_mismatch``). SENSE's toggling over mismatch, which is what failed on the whole circuit before, is bound by the steady-carrier rows at all three corners in CI.
+
+Acquisition from power-down
+---------------------------
+
+``make acquisition`` releases PD with a steady 10 mV carrier and VCTRL parked, and runs the whole circuit until 8 us after LOCKD's first rise (``benches/acquisition_bench.py``). It printed, at tt, on 2026-12-24 with the lock detector as built and the single-stage SENSE comparator before it was replaced (the lock detector's working branch before its merge, 50110d9; schematic): ENABLE's first rise 1.29 us after the release, LOCKD's first rise at 24.04 us and no LOCKD fall after it, and a worst ten-period CLKOUT error of 0.140% after the first rise, against 0.6%. The run took 2 h 9 min of one core. The ss_cold run of that tree and a tt run on the three-stage SENSE were started and stopped unfinished, so no figure is kept from them; both stay open in ``signoff/pending`` (``acquisition_runs``).
+

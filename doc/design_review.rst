@@ -174,7 +174,7 @@ Review of the strong-carrier change
      - Between 15 and 40 mV a rectifier scaled for 1 V gives too small a window, and REF follows 500 ns ringing for about 340 ns.
      - high
      - The note on pause sensing asks for k between 0.3 and 0.4 from 12 mV to 1 V on the envelope path before any clipping.
-     - Row ``ringing_edges`` at 12 to 1000 mV with 100 ns and 500 ns decays at every corner, where the bench also prints W/A at the input-referred trip points (0.30 to 0.39 from 20 mV to 1 V). The 30 mV and 1 V whole-circuit cases with 500 ns ringing are recorded runs.
+     - Row ``ringing_edges`` at 12 to 1000 mV with 100 ns and 500 ns decays at every corner, where the bench also prints W/A at the input-referred trip points (0.33 to 0.53 from 12 mV to 1 V with the three-stage comparator). The 30 mV and 1 V whole-circuit cases with 500 ns ringing are recorded runs.
    * - PC2
      - Seven long holds and six tracking runs exceed 200 CPU minutes.
      - medium

@@ -9,12 +9,12 @@ Design
 SENSE is a block of its own, ``wh_sense``, placed beside the limiter and fed from RFIN through its own MIM coupling capacitor, so that it sees the carrier before any stage clips. It takes its bias by mirroring the limiter's bias diode on the limiter's line from ``wh_bias``, and has its own PD input.
 
 - **Comparator.** A differential comparator compares the AC-coupled carrier against a threshold that its own output switches between +W/2 and -W/2 about the input's bias point. A gain stage of about two ahead of it keeps the ringing and the threshold below its clipping level up to 1 V, while the carrier itself may clip. As built, the comparator has three stages: a resistor-loaded LVT pair (32/2 um, 5 uA a side, 150 kohm), a second resistor-loaded stage at the same output level, and a PMOS mirror stage with its output stage. The gain from the input to the mirror's output is 150 to 300 at the carrier (.ac, nominal, tt, ss_cold and ff_hot).
-- **Window.** W must lie between 0.25 A and 0.8 A of the true amplitude A at every corner and mismatch sample, from 12 mV to 1 V, and we aim at 0.3 A to 0.4 A. The lower bound keeps 0.1 A of ringing inside the window with margin, and the upper bound lets the carrier cross it with a factor of two to spare. Below about 15 mV a floor near REF's window (about 5 mV) takes over, and SENSE behaves as REF does. As built, the two readings add on the threshold node, the direct one through Cfb1 and the amplified one through a Cfb2 of about a tenth of its size, and a 50 mV offset in the amplified replica (Rdelta) gives the floor and lifts the small readings. Read at the input-referred trip points, where the coupled input crosses the threshold node, W/A is 0.30 to 0.39 from 20 mV to 1 V at tt, ss_cold and ff_hot, and 0.35 to 0.38 at 12 mV.
-- **Envelope.** A single follower or diode peak detector reads only about 0.2 A at 30 mV and 0.9 A at 1 V, because it charges through an exponential device. A is therefore read by two peak detectors, one on the coupled input and one behind a gain of eight of its own. The amplified reading reaches the threshold node through a capacitor about a tenth the size of the direct one's. It sets the window at small amplitudes and saturates above about 100 mV, where the direct reading takes over. Each has a replica that takes out its offset at zero signal. The envelope rises within two carrier periods and decays with a time constant of 1 to 3 us, so the window stays above the ringing through the start of a pause and has fallen well below the carrier by the pause's end (3 us). As built, the direct hold is discharged by a 0.6 uA sink and the amplified one by 0.14 uA, each also released to its replica through Rrel. The amplified reading reaches 94% or more within two periods at 12 to 100 mV, but the direct reading only 75% at 300 mV and 86% at 1 V, and the readings decay to 1/e in 0.17 to 0.92 us. A follower detector cannot meet both times at readings of a few nVt, and the attempts are recorded in the failures note.
+- **Window.** W must lie between 0.25 A and 0.8 A of the true amplitude A at every corner and mismatch sample, from 12 mV to 1 V, and we aim at 0.3 A to 0.4 A. The lower bound keeps 0.1 A of ringing inside the window with margin, and the upper bound lets the carrier cross it with a factor of two to spare. Below about 15 mV a floor near REF's window (about 5 mV) takes over, and SENSE behaves as REF does. As built, the two readings add on the threshold node, the direct one through Cfb1 and the amplified one through a Cfb2 of about a sixth of its size, and a 50 mV offset in the amplified replica (Rdelta) gives the floor and lifts the small readings. Read at the input-referred trip points, where the coupled input crosses the threshold node, W/A is 0.33 to 0.53 from 12 mV to 1 V at tt, ss_cold and ff_hot (ringing bench, commit d18b6fd), above the aim at 50 to 100 mV, because Cfb2 was sized so that no mismatch sample at 20 mV flips SENSE late in a pause at tt.
+- **Envelope.** A single follower or diode peak detector reads only about 0.2 A at 30 mV and 0.9 A at 1 V, because it charges through an exponential device. A is therefore read by two peak detectors, one on the coupled input and one behind a gain of eight of its own. The amplified reading reaches the threshold node through a capacitor about a sixth the size of the direct one's. It sets the window at small amplitudes and saturates above about 100 mV, where the direct reading takes over. Each has a replica that takes out its offset at zero signal. The envelope rises within two carrier periods and decays with a time constant of 1 to 3 us, so the window stays above the ringing through the start of a pause and has fallen well below the carrier by the pause's end (3 us). As built, the direct hold is discharged by a 0.6 uA sink and the amplified one by 0.14 uA, each also released to its replica through Rrel. The amplified reading reaches 94% or more within two periods at 12 to 100 mV, but the direct reading only 75% at 300 mV and 86% at 1 V, and the readings decay to 1/e in 0.17 to 0.92 us. A follower detector cannot meet both times at readings of a few nVt, and the attempts are recorded in the failures note.
 - **Load modulation.** A card reply dips the envelope by up to about 60% for 590 ns at a time. The slow decay keeps the window near its unloaded value through a dip, so the loaded carrier still crosses it.
 - **Offset.** Two offsets count. The mismatch between each detector and its replica and between the two threshold halves moves the window's ratio. The comparator's own offset does not shift both thresholds harmlessly, as this note first held: at 10 mV the coupled carrier is only about 7.5 mV peak and the half window about 1.5 mV, so an offset of a few mV puts both trip points outside the carrier's swing and SENSE stops (``doc/failures.rst``). Its budget is therefore about 1 mV sigma at the input. The pair, 64 um2 a side, gives most of the 0.96 mV sigma read at tt (30 DC samples); the resistor loads match to a fraction of a percent, and the mirror stage's few mV are divided by the two stages' gain ahead of it. The offset also sets SENSE's duty on a weak carrier (about 4.5% a mV at 10 mV), which must stay between 30% and 70% for the two sample streams, and how long SENSE holds its state in a pause after the ringing has died: the threshold and the input both relax to vb in about 1.3 us, so the held margin, a few mV at 20 mV, shrinks until it meets the offset.
 - **Power-down.** PD turns every current off through switches at the rails, and discharges the detectors' hold nodes to their replica levels, so the block starts from a known state.
-- **Budget.** About 40 uA at tt and 44.5 uA at ff_hot with a 10 mV carrier, within the 450 uA row. The extra load on RFIN stays below 0.5 pF, so the noise row (REF's Schmitt input) is not moved.
+- **Budget.** 46.0 uA at tt, 42.4 uA at ss_cold and 49.6 uA at ff_hot with a 10 mV carrier (the comparator's two resistor-loaded stages take 15 uA of it), within the 450 uA row but above the 45 uA aimed at, a stretch row. The extra load on RFIN stays below 0.5 pF, so the noise row (REF's Schmitt input) is not moved.
 
 Sampling
 --------

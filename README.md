@@ -16,7 +16,7 @@ WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcon
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from runs on the tree of commit d18b6fd on 2026-12-24: `signoff run signoff/wurren_hold.toml` whole, whose hold and model benches stopped on a model fault mended just before (the ringing deck's per-period second-rise search was not accepted as an expected failure), then `signoff sim signoff/wurren_hold.toml hold model` for those two, and `signoff sim signoff/wurren_hold.toml sense_steady` for SENSE's rows at 10 mV with their mismatch samples at all three corners (commit fa84304). The clean-clone CI run that checks them is described under Run times. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
+Every figure below is from the schematic (no block is drawn yet), from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-24 (commit 06393bc; see Run times), which ended SIGNOFF PASS; the same figures came from the runs on commit d18b6fd that preceded it. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -143,7 +143,7 @@ make sense-lag      # SENSE's lag behind REF from 5 mV to 1 V, steady and throug
 
 ## Run times
 
-- The clean-clone CI run of 2026-12-24 (`git clone` of main at commit 0cd893a, `.ci/run` with an empty HOME, eight cores, nothing else running) exited 0 after 52 minutes (3,131 s) and used 332 minutes of CPU (330 user, 2 system, from the shell's `times`). `signoff run` ended with the line SIGNOFF PASS: the 33 specification items took 42 minutes and the four planted faults, all caught, 9.4 minutes. This is above the budget of 45 minutes and 200 CPU minutes, and on two cores it would take close to three hours, beyond CI's hard limit of 120 minutes. An earlier run of the same logic (commit 28a44c1, not on main) took 60 minutes and 386 CPU minutes on an earlier machine of the same kind, and the run with one sample stream (commit 59e42f9) 56 minutes and 366 CPU minutes. The runs at 28a44c1 and 0cd893a gave the same row figures to the digits shown.
-- What dominates: the seven hold runs wrote their files over 28 to 29 minutes each (about 200 CPU minutes; from each run folder's first to its last file, so a little less than the run), most of it the 7.7 us whole-circuit transient; the three tracking benches over 12 to 13 minutes each, the PFD reset bench 6 to 7 minutes a corner, the model benches 4 to 5 minutes, and the planted pump fault, which reruns the model bench at three corners side by side, most of the fault stage. These are times with eight benches side by side; a hold run at tt alone on an idle machine took 23 minutes before the second sample stream.
-- The VCTRL search and the model's tuning table run one VCO a deck in this run (`doc/recorded.rst`, time step and solver). Fifteen VCOs in one deck took 2 to 5 minutes a sweep, and the model bench 8 to 18 minutes in the CI run before; the model bench now takes 4 to 5 minutes alone. The whole-circuit transients keep trtol 1, which a kit flip-flop needs at a CK edge (`doc/failures.rst`).
-- The lever left is the logic, whose 1,199 transistors (95 kit cells, 27 flip-flops; 1,104 before the rising-edge stream) dominate every whole-circuit time point: fewer flip-flops, or one counter shared by the no-carrier and freeze counts, would shorten every hold and tracking run. A shorter lead-in does not fit, because LOCKD rises only 0.7 us before the pause at ss_cold.
+- The clean-clone CI run of 2026-12-24 (`git clone` of main at commit 06393bc, `.ci/run` with an empty HOME, eight cores, nothing else running) exited 0 after 67 minutes (4,038 s) and used 426 minutes of CPU (423 user, 3 system, from the shell's `times`). `signoff run` ended with the line SIGNOFF PASS: the 40 specification items took 52 minutes and the four planted faults, all caught, 14 minutes. This is above the budget of 45 minutes and 200 CPU minutes, and on two cores it would take well over three hours, beyond CI's hard limit of 120 minutes. The run before it that passed (commit 0cd893a) took 52 minutes and 332 CPU minutes; the SENSE steady rows now run 20 mismatch samples at each of three corners, and the planted pump fault reruns the model bench at three corners.
+- What dominates: the seven hold runs (their folders were last written 35 minutes after the run began), most of it the 7.7 us whole-circuit transient; then the three tracking benches, the PFD reset bench, the model benches and the 80 SENSE steady-carrier sample runs. These are times with eight benches side by side; a hold run at tt alone on an idle machine took 23 minutes before the second sample stream.
+- The VCTRL search and the model's tuning table run one VCO a deck (`doc/recorded.rst`, time step and solver). The whole-circuit transients keep trtol 1, which a kit flip-flop needs at a CK edge (`doc/failures.rst`).
+- The lever left is the logic, whose 1,199 transistors (95 kit cells, 27 flip-flops) dominate every whole-circuit time point: fewer flip-flops, or one counter shared by the no-carrier and freeze counts, would shorten every hold and tracking run. A shorter lead-in does not fit, because LOCKD rises only 0.7 us before the pause at ss_cold.

@@ -100,6 +100,6 @@ SENSE offset at the smallest carrier
 At 10 mV the coupled carrier at SENSE's comparator is about 7 mV peak, and the comparator's own offset, about 3.95 mV sigma at its input (30 DC mismatch samples at tt, mostly the 1 um2 PMOS load mirror and the second stage), can put both trip points beyond the carrier's peak. The steady bench (``sense_steady``, 20 samples at tt, ss_cold and ff_hot) shows SENSE stuck or missing periods in 14 of 60 sample runs. The note on pause sensing wrongly held that this offset shifts both thresholds together and does not matter.
 
 - Attempt 1: a resistor-loaded LVT preamplifier (48/2 pair, 200 kohm loads, gain about 12) ahead of the comparator and a larger coupling capacitor. The offset fell to about 1.1 mV sigma and no period was missed in any sample, but the threshold node follows the input by about half through the pair's gates, so W/A fell to 0.11 to 0.45, SENSE's start-up read 10.53 us at ss_cold (limit 10 us), one ff_hot sample kept 23.4% duty, and the lag at 1 V grew to 12 to 15 ns. It was not taken. The drag must be cut (the threshold's coupling kept off the pair's gates) before the offset fix can land.
-- Attempt 2, taken: the comparator's own pair became a resistor-loaded first stage (150 kohm loads), so the threshold node sees no larger gate than before. With only the mirror comparator behind it, one ss_cold sample out of 60 never toggled: the first stage swung about 55 mV each way on the carrier, but the mirror stage behind it, set by 1/0.5 PMOS copies at about 1.25 uA, swung its output only 18 mV each way around a trip point that its own mismatch had moved further than that (read from the sample's waves with the run folder's start-up settings; a hand run without ``set ngbehavior=hsa`` drew other mismatch values and toggled). A second resistor-loaded stage (4/0.5 LVT at 2.5 uA a side, 300 kohm loads at the first stage's IR drop) now comes between them, so the mirror stage sees a few hundred mV and its offset no longer counts. The pair grew to 32/2 (0.96 mV sigma input-referred, 30 DC samples at tt) and Cc to 22 x 22 um, which keeps about 0.75 of the carrier at the input; the larger Cc lowered the amplified share of the window, so Cfb2 grew from 3.75 to 5.3 um a side, and the larger input node made its resistor shorter (690 um) so that it rises with thr after PD (start-up 6.2/7.9/4.2 us at tt, ss_cold and ff_hot; 9.3/10.6/7.7 us with the old resistor). The steady bench then found no missed period in 60 sample runs at 10 mV, with the duty 30.7 to 56.4% (an intermediate size).
+- Attempt 2, taken: the comparator's own pair became a resistor-loaded first stage (150 kohm loads), so the threshold node sees no larger gate than before. With only the mirror comparator behind it, one ss_cold sample out of 60 never toggled: the first stage swung about 55 mV each way on the carrier, but the mirror stage behind it, set by 1/0.5 PMOS copies at about 1.25 uA, swung its output only 18 mV each way around a trip point that its own mismatch had moved further than that (read from the sample's waves with the run folder's start-up settings; a hand run without ``set ngbehavior=hsa`` drew other mismatch values and toggled). A second resistor-loaded stage (4/0.5 LVT at 2.5 uA a side, 300 kohm loads at the first stage's IR drop) now comes between them, so the mirror stage sees a few hundred mV and its offset no longer counts. The pair grew to 32/2 (0.96 mV sigma input-referred, 30 DC samples at tt) and Cc to 22 x 22 um, which keeps about 0.75 of the carrier at the input; the larger Cc lowered the amplified share of the window, so Cfb2 grew from 3.75 to 5.3 um a side, and the larger input node made its resistor shorter (690 um) so that it rises with thr after PD (start-up 6.2/7.9/4.2 us at tt, ss_cold and ff_hot with Cfb2 at 3.75 um, against 9.3/10.6/7.7 us with the old resistor; 6.7/8.2/5.2 us as built). The steady bench then found no missed period in 60 sample runs at 10 mV, with the duty 30.7 to 56.4% (an intermediate size).
 - SENSE's duty on a steady 10 mV carrier sits near 46% at every corner even without mismatch. The comparator chain's delay is 16.5 ns for a rise and 13.7 ns for a fall at tt (from the coupled input crossing the threshold to SENSE), most of it in the output inverters, which see the second stage's output fall at its 5 uA sink current. Shorter first inverters (l = 0.5 um) won 0.7%; a higher inverter trip point and twice the sink current did not help, and the rest is not traced.
 - In a pause the threshold node and the coupled input both relax to vb with a time constant of about 1.3 us, so the input-referred margin left at the held trip point, a few mV at 20 mV, falls below the comparator's offset in a sample whose offset has the wrong sign, and SENSE then flips once, about 2 us into the pause. At Cfb2 = 5 um one of five samples at tt did so at 1.99 us, inside the ringing bench's 2 us window; at 5.3 um (W/A about 0.43 at 20 mV) none did. The same sample still flips 1.3 to 1.7 us into the pause at three crossings (ff_cold, ff_hot_low, ss_cold with the passives low), so the fix is not complete and stays on the pending list. The margin depends on the offset's sign and size, so more samples may show it; a single flip in a pause does not raise ENABLE, which needs eight valid pairs in a row.

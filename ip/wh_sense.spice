@@ -28,7 +28,7 @@ xcvb vb VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * to 8.4 mV peak of a 10 mV carrier), which the comparator's offset must stay well below, and loads
 * RFIN with about 0.25 pF.
 xcc IN ina sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrba vb ina VSS sky130_fd_pr__res_high_po_0p35 l=690 ; 0.77 Mohm, so ina rises with thr after PD (SENSE start-up 7.9 us at ss_cold; 10.6 us at 1 Mohm)
+xrba vb ina VSS sky130_fd_pr__res_high_po_0p35 l=690 ; 0.77 Mohm, so ina rises with thr after PD (SENSE start-up 8.2 us at ss_cold as built; 10.6 us at 1 Mohm with a smaller Cfb2)
 xpda ina PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THRESHOLD NODE

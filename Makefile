@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CORNERS   = tt ss_cold ff_hot
 RECORDED  = build/recorded
 
-.PHONY: all logic test hold hold-mismatch signoff recorded crossings sense-lag acquisition clean
+.PHONY: all logic layout test hold hold-mismatch signoff recorded crossings sense-lag acquisition clean
 
 all: hold
 
@@ -22,6 +22,18 @@ build/logic/wh_control.v: rtl/wh_control.sv scripts/synth_logic.ys build/logic/c
 
 build/logic/wh_control.spice: build/logic/wh_control.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT_SPICE) $@
+
+# LAYOUT
+# Magic draws each block from the kit's device generators into build/layout.
+LAYOUT_CELLS = wh_charge_pump wh_loop_filter wh_vco
+MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 hold: logic
 	signoff sim $(CONFIG) hold --corner tt --at carrier_mv=10

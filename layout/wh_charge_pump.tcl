@@ -7,6 +7,7 @@ set device_gap 1.2
 set pins {}
 set rails {}
 set reach {}
+set tracks {}
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -17,8 +18,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A via1 on first metal, to be joined by a stub to the channel above the row
-proc pin {row net x y {across 0}} {
+# A via1 on first metal, to be joined by a stub to the channel
+proc pin {channel net x y {across 0}} {
     global pins
     if {$across} {
         rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -26,16 +27,14 @@ proc pin {row net x y {across 0}} {
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     }
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    lappend pins [list $row $net $x $y]
+    lappend pins [list $channel $net $x $y]
 }
 
 # DEVICES
 # The generator's bounding box has its lower left at (x0, y0). The gate is contacted on
 # top only and the ring's bottom side carries first metal, which the row rail joins.
-proc mos {row x0 y0 name model w l drain gate source} {
-    box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 botc 0 viagb 100
-
+# The gate's via sits left of the ring, clear of the source and drain stubs.
+proc terminals {x0 y0 model w l drain gate source} {
     if {[string match pfet* $model]} {
         set ring 0.655
         set strip 0.18
@@ -45,31 +44,73 @@ proc mos {row x0 y0 name model w l drain gate source} {
         set strip 0.155
         set poly 0.12
     }
-    set center_x [expr {$x0 + $l / 2.0 + 0.715}]
-    set center_y [expr {$y0 + $w / 2.0 + $ring}]
-    set contact_y [expr {$center_y + $w / 2.0 - $strip - 0.16}]
-    set gate_y [expr {$center_y + $w / 2.0 + $poly}]
+    set contact_y [expr {$y0 + $w + $ring - $strip - 0.16}]
+    set gate_y [expr {$y0 + $w + $ring + $poly}]
+    return [list \
+        [list $source [expr {$x0 + 0.57}] $contact_y] \
+        [list $drain [expr {$x0 + $l + 0.86}] $contact_y] \
+        [list $gate [expr {$x0 - 0.45}] $gate_y]]
+}
 
-    pin $row $source [expr {$center_x - $l / 2.0 - 0.145}] $contact_y
-    pin $row $drain [expr {$center_x + $l / 2.0 + 0.145}] $contact_y
-
-    # The gate's via sits left of the ring, clear of the source and drain stubs
-    rect metal1 [expr {$x0 - 0.58}] [expr {$gate_y - 0.115}] $center_x [expr {$gate_y + 0.115}]
-    pin $row $gate [expr {$x0 - 0.45}] $gate_y
-
+proc mos {channel x0 y0 name model w l drain gate source} {
+    box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 botc 0 viagb 100
+    foreach terminal [terminals $x0 $y0 $model $w $l $drain $gate $source] {
+        lassign $terminal net x y
+        pin $channel $net $x $y
+    }
+    set gate_y [lindex $terminal 2]
+    rect metal1 [expr {$x0 - 0.58}] [expr {$gate_y - 0.115}] [expr {$x0 + $l / 2.0 + 0.715}] [expr {$gate_y + 0.115}]
+    set ring [expr {[string match pfet* $model] ? 0.655 : 0.63}]
     return [list [expr {$x0 + $l + 1.43}] [expr {$y0 + $w + 2 * $ring}]]
 }
 
-# Places a row from x = 1 and returns its right edge and top
-proc row {index y0 body devices} {
-    global device_gap rails
+# Vertical extent of the stub from a pin to its track
+proc stub {channel net y} {
+    global tracks
+    set track_y [dict get $tracks $channel $net]
+    return [list [expr {min($y - 0.16, $track_y - 0.185)}] [expr {max($y + 0.16, $track_y + 0.185)}]]
+}
+
+# Whether a new stub keeps metal2 spacing from the stubs of other nets already in the channel
+proc clear {channel net x y} {
+    global pins
+    lassign [stub $channel $net $y] low high
+    foreach pin $pins {
+        lassign $pin other_channel other_net other_x other_y
+        if {$other_channel != $channel || $other_net eq $net || abs($other_x - $x) >= 0.45} continue
+        lassign [stub $channel $other_net $other_y] other_low other_high
+        if {$low < $other_high + 0.14 && $other_low < $high + 0.14} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Places a row from x = 1 and returns its right edge and top. A row whose channel is
+# already assigned drops its stubs across the other row's, so each device moves right
+# until all three of its stubs are clear.
+proc row {channel y0 body devices} {
+    global device_gap rails tracks
     set x 1.0
     set top $y0
     foreach device $devices {
         lassign $device name model w l drain gate source
-        lassign [mos $index $x $y0 $name $model $w $l $drain $gate $source] right device_top
-        set x [expr {$right + $device_gap}]
+        if {[dict exists $tracks $channel]} {
+            for {set step 0} {$step < 400} {incr step} {
+                set blocked 0
+                foreach terminal [terminals $x $y0 $model $w $l $drain $gate $source] {
+                    if {![clear $channel {*}$terminal]} {
+                        set blocked 1
+                    }
+                }
+                if {!$blocked} break
+                set x [expr {$x + 0.05}]
+            }
+        }
+        lassign [mos $channel $x $y0 $name $model $w $l $drain $gate $source] right device_top
         set top [expr {max($top, $device_top)}]
+        set x [expr {$right + $device_gap}]
     }
     set right [expr {$x - $device_gap}]
     lappend rails [list $body $y0 [expr {$right - 0.025}]]
@@ -79,28 +120,24 @@ proc row {index y0 body devices} {
     return [list $right $top]
 }
 
-# Every terminal of a row rises on metal2 to its net's metal3 track in the channel above.
-# Nets seen in two channels, the rails and the ports also run on metal2 spines at the left.
-# The track order puts OUT beside rep.
-proc channel {index base {extra {}}} {
-    global pins tracks track_pitch
-    set order {VSS VDD OUT rep}
-    set nets $extra
-    foreach pin $pins {
-        lassign $pin row net
-        if {$row == $index && $net ni $nets} {
-            lappend nets $net
+# Nets of a row in order of appearance
+proc row_nets {devices} {
+    set nets {}
+    foreach device $devices {
+        foreach net [lrange $device 4 6] {
+            if {$net ni $nets} {lappend nets $net}
         }
     }
-    set ordered {}
-    foreach net $order {
-        if {$net in $nets} {lappend ordered $net}
-    }
-    foreach net [lsort $nets] {
-        if {$net ni $ordered} {lappend ordered $net}
-    }
+    return $nets
+}
+
+# Every terminal rises or falls on metal2 to its net's metal3 track in a channel between
+# rows. Nets seen in two channels, the rails and the ports also run on metal2 spines at
+# the left.
+proc channel {index base nets} {
+    global tracks track_pitch
     set y [expr {$base + 0.6}]
-    foreach net $ordered {
+    foreach net $nets {
         dict set tracks $index $net $y
         set y [expr {$y + $track_pitch}]
     }
@@ -121,7 +158,7 @@ set sink_units {
     {dummy_n2 nfet_01v8 2 8 VSS VSS VSS}
 }
 set top [lindex [row 1 0 VSS $sink_units] 1]
-set top [channel 1 $top]
+set top [channel 1 $top [row_nets $sink_units]]
 
 # SOURCE ROW
 # The main source and the NMOS reference's feed flank Xpa2, so that they share a centroid
@@ -141,10 +178,13 @@ set source_units {
     {dummy_p2 pfet_01v8 4 8 VDD VDD VDD}
 }
 set top [lindex [row 2 [expr {$top + 0.6}] VDD $source_units] 1]
-set top [channel 2 $top {VSS rep}]
+set top [channel 2 $top [concat {VSS rep} [row_nets $source_units]]]
 set upper_base $top
 
-# PMOS ROW
+# LOGIC AND STEERING ROWS
+# Both rows share one channel. The NMOS row's stubs fall into it across the PMOS row's,
+# so its own nets take the upper tracks and the PMOS row's the lower, and only the shared
+# nets can meet. OUT runs beside rep.
 set pmos {
     {off_p1 pfet_01v8 1.68 0.15 off1 PD VDD}
     {off_p2 pfet_01v8 1.68 0.15 offb PARK off1}
@@ -174,10 +214,6 @@ set pmos {
     {bl1 pfet_01v8_lvt 4 2 bd bd VDD}
     {bl2 pfet_01v8_lvt 4 2 rep bd VDD}
 }
-lassign [row 3 [expr {$top + 0.6}] VDD $pmos] pmos_right top
-set top [channel 3 $top]
-
-# NMOS ROW
 set nmos {
     {off_n1 nfet_01v8 0.42 0.15 offb PD VSS}
     {off_n2 nfet_01v8 0.42 0.15 offb PARK VSS}
@@ -208,8 +244,22 @@ set nmos {
     {bi1 nfet_01v8_lvt 2 1 bd OUT tail}
     {bi2 nfet_01v8_lvt 2 1 rep rep tail}
 }
-lassign [row 4 [expr {$top + 0.6}] VSS $nmos] nmos_right top
-set top [channel 4 $top]
+set shared {}
+set pmos_only {}
+set nmos_only {}
+foreach net [row_nets $pmos] {
+    if {$net in [row_nets $nmos]} {
+        if {$net ni {OUT rep}} {lappend shared $net}
+    } else {
+        lappend pmos_only $net
+    }
+}
+foreach net [row_nets $nmos] {
+    if {$net ni $shared && $net ni {OUT rep}} {lappend nmos_only $net}
+}
+lassign [row 3 [expr {$top + 0.6}] VDD $pmos] pmos_right top
+set top [channel 3 $top [concat $pmos_only {OUT rep} $shared $nmos_only]]
+lassign [row 3 [expr {$top + 0.6}] VSS $nmos] nmos_right top
 
 # PARKING DIVIDER
 # Four 75 um bars in one ring, turned to run along x. From the bottom bar up they are
@@ -236,7 +286,7 @@ pin 5 OUT [expr {$left_end + 1.105}] $bar3 1
 pin 5 dbot [expr {$left_end + 1.805}] $bar4 1
 lappend rails [list VSS $divider_y [expr {$divider_x + 80.265}]]
 set divider_right [expr {$divider_x + 80.29}]
-set top [channel 5 [expr {$divider_y + 3.97}]]
+set top [channel 5 [expr {$divider_y + 3.97}] {dtop OUT dbot}]
 set block_top $top
 
 # REPLICA CAPACITOR
@@ -287,7 +337,8 @@ foreach pin $pins {
     lassign $pin index net x y
     dict lappend extent "$index $net" $x
     set track_y [dict get $tracks $index $net]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$track_y + 0.185}]
+    lassign [stub $index $net $y] low high
+    rect metal2 [expr {$x - 0.14}] $low [expr {$x + 0.14}] $high
     rect via2 [expr {$x - 0.14}] [expr {$track_y - 0.14}] [expr {$x + 0.14}] [expr {$track_y + 0.14}]
 }
 foreach entry $reach {

@@ -297,7 +297,67 @@ The VCTRL search and the model's tuning table run one VCO a deck. With fifteen V
 Hold over mismatch
 ------------------
 
-``make hold-mismatch`` runs the whole circuit at 10 mV in five mismatch samples at tt, each from a VCTRL corrected on its own die (the first run is repeated at it). It was run once on 2026-12-24 at commit d18b6fd, beside the reply, lag, crossing and acquisition runs on the same eight cores, and all five samples stopped at the bench's 60-minute limit inside the whole-circuit transient, so it gave no figure; the nominal run of the same target met every row (pause error 0.0212%, ENABLE 62.7 ns). It has to be run again on an idle machine, and stays open in ``signoff/pending`` (``hold_mismatch``). SENSE's toggling over mismatch, which is what failed on the whole circuit before, is bound by the steady-carrier rows at all three corners in CI.
+``make hold-mismatch`` runs the whole circuit at 10 mV in five mismatch samples at tt, each from a VCTRL corrected on its own die (the first run is repeated at it). The first attempt, on 2026-12-24 at commit d18b6fd beside the reply, lag, crossing and acquisition runs on the same eight cores, stopped in all five samples at the bench's 60-minute limit and gave no figure. It was run again on 2026-12-24 at commit 32a8f6d (schematic, before the core was drawn) beside only the two acquisition runs, and took 47 minutes. Every row of the hold bench was met in every sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - First-run VCO offset (%)
+     - LOCKD rise (us)
+     - Start residual (%)
+     - Pause error (%)
+     - Worst period step (%)
+     - ENABLE delay (ns)
+     - ENABLE early rises
+     - Model difference (%)
+   * - 1
+     - 0.819
+     - 2.564
+     - 0.0048
+     - 0.0188
+     - 1.139
+     - 62.09
+     - 0
+     - 0.0010
+   * - 2
+     - 1.725
+     - 2.387
+     - 0.0169
+     - 0.0336
+     - 1.137
+     - 62.85
+     - 0
+     - 0.0152
+   * - 3
+     - -2.239
+     - 2.430
+     - 0.0099
+     - 0.0285
+     - 1.134
+     - 62.53
+     - 0
+     - 0.0125
+   * - 4
+     - -0.536
+     - 2.522
+     - 0.0019
+     - 0.0127
+     - 1.088
+     - 62.16
+     - 0
+     - 0.0018
+   * - 5
+     - 0.190
+     - 2.373
+     - 0.0039
+     - 0.0197
+     - 1.150
+     - 62.43
+     - 0
+     - 0.0031
+
+Each sample's whole-circuit VCO ran up to 2.2% off at the search's VCTRL, and one corrected first run brought it within the search's tolerance (two first runs in each sample). The nominal run of the same target gave a pause error of 0.0212% and ENABLE at 62.7 ns. On every die ENABLE was high when the pause began (the bench stops otherwise), so SENSE's offset did not drop it on the steady carrier, as it did on two dies before the comparator was replaced.
 
 Acquisition from power-down
 ---------------------------

@@ -25,8 +25,8 @@ Xld1a outn1 outn1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 Xld1b outp1 outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcc1a outn1 outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 0.65 of the diode, for gain above 2 at the crossing
 Xcc1b outp1 outn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Xcap1a VDD outn1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate cap, 190 fF
-Xcap1b VDD outp1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcap1a VDD outn1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate cap, 170 fF, short enough to take the drawn ring's 17 to 25 fF of wiring a node
+Xcap1b VDD outp1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xhold outn1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unbalances the ring for start-up
 
 * RING STAGE 2
@@ -37,8 +37,8 @@ Xld2a outn2 outn2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 Xld2b outp2 outp2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcc2a outn2 outp2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xcc2b outp2 outn2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Xcap2a VDD outn2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcap2b VDD outp2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcap2a VDD outn2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcap2b VDD outp2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RING STAGE 3
 Xtail3 tail3 IBV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6
@@ -48,8 +48,8 @@ Xld3a outn3 outn3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 Xld3b outp3 outp3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcc3a outn3 outp3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xcc3b outp3 outn3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Xcap3a VDD outn3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcap3b VDD outp3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcap3a VDD outn3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcap3b VDD outp3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=5.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DIFFERENTIAL TO FULL SWING
 Xctail ctail IBV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

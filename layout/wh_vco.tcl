@@ -138,12 +138,12 @@ for {set stage 1} {$stage <= 3} {incr stage} {
     set outp outp$stage
     set tail tail$stage
     set x $stage_left
-    set x [place cap${stage}a pfet_01v8_lvt 4 5.6 [list VDD $outn VDD] dl $x]
+    set x [place cap${stage}a pfet_01v8_lvt 4 5.0 [list VDD $outn VDD] dl $x]
     set x [place tail${stage}a pfet_01v8_lvt 6 2 [list $tail IBV VDD] dr $x]
     set x [place in${stage}a pfet_01v8_lvt 4 0.5 [list $outn $gate_a $tail] dl $x]
     set x [place in${stage}b pfet_01v8_lvt 4 0.5 [list $outp $gate_b $tail] dr $x]
     set x [place tail${stage}b pfet_01v8_lvt 6 2 [list $tail IBV VDD] dl $x]
-    set x [place cap${stage}b pfet_01v8_lvt 4 5.6 [list VDD $outp VDD] dr $x]
+    set x [place cap${stage}b pfet_01v8_lvt 4 5.0 [list VDD $outp VDD] dr $x]
     set stage_right $x
 
     # loads centred under the pair

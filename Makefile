@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CORNERS   = tt ss_cold ff_hot
 RECORDED  = build/recorded
 
-.PHONY: all logic layout test hold hold-mismatch signoff recorded crossings sense-lag acquisition clean
+.PHONY: all logic layout plots test hold hold-mismatch signoff recorded crossings sense-lag acquisition clean
 
 all: hold
 
@@ -35,12 +35,21 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+# Layout plots for the documents, made from the built GDS.
+plots: $(foreach cell,$(LAYOUT_CELLS),doc/layout_$(cell).png)
+
+doc/layout_%.png: build/layout/%.gds scripts/plot_layout.py
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py $< $@ --cell $*
+
 hold: logic
 	signoff sim $(CONFIG) hold --corner tt --at carrier_mv=10
 
-test: logic
+# Every configuration in signoff/ is run, the drawn blocks' before the whole circuit's.
+CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+
+test: logic layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # RECORDED CASES
 # Whole-circuit runs too long for CI. Each writes its figures to build/recorded, and doc/recorded.rst

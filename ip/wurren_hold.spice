@@ -28,8 +28,9 @@ Xcontrol VDD VSS ck LOCKD PD ref sense clkdiv dn ENABLE err park relock up wh_co
 Xclkout clkdiv VSS VSS VDD VDD CLKOUT sky130_fd_sc_hd__clkbuf_2
 
 * WIRE LOADS
-* Estimates for a compact core: about 0.2 fF/um of metal 2 or 3.
-Cw_vctrl vctrl VSS 0.1p
+* Estimates for a compact core: about 0.2 fF/um of metal 2 or 3. VCTRL has none, because the
+* extracted pump, filter and VCO carry about 86 fF of their own wiring on it, and the link
+* between them, not drawn yet, is short when the three blocks abut.
 Cw_ref ref VSS 20f
 Cw_sense sense VSS 20f
 Cw_ck_vco ck_vco VSS 20f

@@ -103,3 +103,20 @@ At 10 mV the coupled carrier at SENSE's comparator is about 7 mV peak, and the c
 - Attempt 2, taken: the comparator's own pair became a resistor-loaded first stage (150 kohm loads), so the threshold node sees no larger gate than before. With only the mirror comparator behind it, one ss_cold sample out of 60 never toggled: the first stage swung about 55 mV each way on the carrier, but the mirror stage behind it, set by 1/0.5 PMOS copies at about 1.25 uA, swung its output only 18 mV each way around a trip point that its own mismatch had moved further than that (read from the sample's waves with the run folder's start-up settings; a hand run without ``set ngbehavior=hsa`` drew other mismatch values and toggled). A second resistor-loaded stage (4/0.5 LVT at 2.5 uA a side, 300 kohm loads at the first stage's IR drop) now comes between them, so the mirror stage sees a few hundred mV and its offset no longer counts. The pair grew to 32/2 (0.96 mV sigma input-referred, 30 DC samples at tt) and Cc to 22 x 22 um, which keeps about 0.75 of the carrier at the input; the larger Cc lowered the amplified share of the window, so Cfb2 grew from 3.75 to 5.3 um a side, and the larger input node made its resistor shorter (690 um) so that it rises with thr after PD (start-up 6.2/7.9/4.2 us at tt, ss_cold and ff_hot with Cfb2 at 3.75 um, against 9.3/10.6/7.7 us with the old resistor; 6.7/8.2/5.2 us as built). The steady bench then found no missed period in 60 sample runs at 10 mV, with the duty 30.7 to 56.4% (an intermediate size).
 - SENSE's duty on a steady 10 mV carrier sits near 46% at every corner even without mismatch. The comparator chain's delay is 16.5 ns for a rise and 13.7 ns for a fall at tt (from the coupled input crossing the threshold to SENSE), most of it in the output inverters, which see the second stage's output fall at its 5 uA sink current. Shorter first inverters (l = 0.5 um) won 0.7%; a higher inverter trip point and twice the sink current did not help, and the rest is not traced.
 - In a pause the threshold node and the coupled input both relax to vb with a time constant of about 1.3 us, so the input-referred margin left at the held trip point, a few mV at 20 mV, falls below the comparator's offset in a sample whose offset has the wrong sign, and SENSE then flips once, about 2 us into the pause. At Cfb2 = 5 um one of five samples at tt did so at 1.99 us, inside the ringing bench's 2 us window; at 5.3 um (W/A about 0.43 at 20 mV) none did. The same sample still flips 1.3 to 1.7 us into the pause at three crossings (ff_cold, ff_hot_low, ss_cold with the passives low), so the fix is not complete and stays on the pending list. The margin depends on the offset's sign and size, so more samples may show it; a single flip in a pause does not raise ENABLE, which needs eight valid pairs in a row.
+
+Drawn core
+----------
+
+Figures are from the extracted layouts (``signoff run`` of each block's configuration) unless named.
+
+- **Locked VCTRL pushed to the pump's limit at ss_cold.** The drawn ring adds 17 to 25 fF of wiring to each output node, about a tenth of its load, and the locked VCTRL rose from 1.094 V (schematic) to 1.270 V at ss_cold, beyond the pump's range of VDD - 0.4 V (1.22 V). Reordering the ring tracks so that neighbours are a stage apart in phase brought it to 1.214 V. The ring's gate capacitors then went from 4/5.6 to 4/5.0 um, which gives 1.097 V at ss_cold and 0.848 V at tt with the extracted ring, the schematic's old figures.
+- **Signal tracks drawn on one line.** The VCO script's track spacing never advanced, so PD, IBV and CK were shorted. LVS reported it, and the spacing was fixed.
+- **Guard rings abutted at different heights.** Tap contacts of two devices clashed (207 contact spacing errors). Devices now sit 0.5 um apart, which still merges their n-wells.
+- **Supply plates near short-channel drains.** VDD and VSS metal 1 ran inside each guard ring, within 0.28 um of the drain strips of 0.15 um devices. The plates now end at the outer edge of the ring strap.
+- **Via 1 enclosure.** Plain 0.26 um vias lack the extra 0.03 um of metal on one axis that Magic's rules ask for, also where the metal lies only inside the device's own cell. Metal pads are drawn in the top cell.
+- **Decode wires ran out to the pump's edge and back.** The pump's PMOS and NMOS logic rows each had their own channel, so every shared net went out to a strap at the left edge (11,155 um2, decode nets of 40 to 50 fF). One shared channel, with the rows ordered so that only shared nets meet, gives 8,587 um2 and 10 to 27 fF.
+- **Pump rows judged with the bias block in the bench.** With ``wh_bias`` not drawn, its presence in ``pump_dc.sp`` made the pump's own rows fail as not drawn. The pump's configuration uses ``pump_output.sp``, with an ideal 5 uA sink on IBCP and 40 nA standing in for the bias keeper when parked.
+- **VCTRL over the VSS sheet.** The first filter layout had metal 3 under C2's empty corner too, so the VCTRL wire on metal 4 added about 9 fF to C2. The sheet now leaves that corner out, and VCTRL carries 34 fF of wiring.
+- **83 units fill no rectangle.** The MIM generator's own array joins every top plate, so a spare unit would fail LVS by 1.2%. The units are placed one by one on a 12 x 7 grid, with C2 in the 84th place.
+- **Metal 4 over metal 3 counted beside the MIM model.** Magic's extraction gives each 30 x 30 um unit 79 fF between its plates besides the device, so the extracted C1 reads about 7 pF (4.6%) above the schematic's and C2 about 35 fF above. The kit's MIM model already counts the plate area, so this is probably counted twice. It is left in, since it errs toward a larger C1, and the filter's rows allow for it.
+- **Schematic faults no longer reach the rows.** Once the top level simulates the extracted blocks, a planted fault in a schematic alone changes no simulated netlist, so the narrow-diode and tenfold-C2 faults would not be caught by the rows they name. Both now change the schematic and the layout alike. One MIM unit stops at 30 x 30 um, so the tenfold C2 is four 27.2 um units below the C1 array.

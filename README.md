@@ -91,17 +91,21 @@ Every locked row and every project row is met at tt, ss_cold and ff_hot. Two str
 | `wh_vco` | `ip/wh_vco.spice` | Degenerated V-I converter with a floor current, three differential current-steering stages, full-swing converter |
 | `wh_lock_detector` | `ip/wh_lock_detector.spice` | 1 pF integrated by ERR against a 0.1 uA discharge, Schmitt output; while LOCKD is low five more charge units run under ERR, so lock is declared below about 1.6% ERR duty and lost above 8.6% |
 | `wh_control` | `rtl/wh_control.sv` | Divider, PFD whose clear a C-element holds until both flip-flops are low, SENSE sampler registered once on each CK edge, no-carrier count, RELOCK and PARK, synthesised to sky130_fd_sc_hd |
-| `wurren_hold` | `ip/wurren_hold.spice` | Top level with estimated wire loads and a clock buffer on CLKOUT |
+| `wurren_hold` | `ip/wurren_hold.spice` | Top level with estimated wire loads (none on VCTRL, whose wiring the drawn blocks carry) and a clock buffer on CLKOUT |
+
+The charge pump, loop filter and VCO are drawn by Magic Tcl scripts from the kit's device generators (`layout/`), each signed off in its own configuration with DRC, LVS, extraction and rows on the block alone, and every bench of the whole circuit simulates their extracted netlists. `doc/layout.rst` describes the three layouts, with plots. The other blocks are not drawn yet.
 
 The Makefile synthesises `rtl/wh_control.sv` with Yosys and converts the gate netlist to a SPICE subcircuit of kit cells (`scripts/verilog_to_spice.py`), which every whole-circuit bench simulates at transistor level. The generated netlist is built, never committed.
 
 ## Running
 
-The project needs ngspice 45, Yosys, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A PDK in `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, which judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A PDK in `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, which judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make          # the hold bench at typical, printing its figures
-make test     # the unit tests, then signoff run signoff/wurren_hold.toml whole
+make layout   # the drawn blocks' GDS in build/layout
+make test     # the unit tests, then signoff run on every configuration in signoff/, the whole circuit last
+make plots    # the layout plots in doc/ (KLayout's Python module, as in $PYTHON_EXE)
 ```
 
 `.ci/run` installs what it needs, builds everything from source, runs `make test` and prints `signoff/pending`.
@@ -126,8 +130,11 @@ make test     # the unit tests, then signoff run signoff/wurren_hold.toml whole
 | `sense_startup` | deck | `wh_sense` fed from `wh_bias` after PD falls with a 10 mV carrier: time to steady toggling, supply current |
 | `logic` | command | Icarus testbench of `rtl/wh_control.sv` with its reset test |
 | `flow` | command, `benches/flow_bench.py` | The logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5% derate |
+| `pump_output` | deck, `signoff/wh_charge_pump.toml` | The drawn pump alone on an ideal 5 uA bias line: tracking current and UP/DN mismatch at OUT = 0.9 V |
+| `filter_ac` | deck, `signoff/wh_loop_filter.toml` | `.ac` of the drawn filter alone: C1, C2 and the zero resistor |
+| `vco_tune` | deck, `signoff/wh_vco.toml` | The drawn VCO on an ideal 5 uA floor with a clkbuf_4 on CK: VCTRL at 27.12 MHz and the gain there |
 
-The carrier of every whole-circuit run is a chain of delayed SIN sources (`scripts/carrier.py`), and every whole-circuit transient and the VCTRL search use KLU, a 0.2 ns maximum step and trtol 1 (`scripts/loop_bench.py`; the step check is in `doc/recorded.rst`). Block characterisation decks used while designing are kept beside the benches: `benches/vco_tune.sp`, `benches/pump_dc.sp`, `benches/lock_detector.sp` and `benches/vco_step.sp`.
+The carrier of every whole-circuit run is a chain of delayed SIN sources (`scripts/carrier.py`), and every whole-circuit transient and the VCTRL search use KLU, a 0.2 ns maximum step and trtol 1 (`scripts/loop_bench.py`; the step check is in `doc/recorded.rst`). Block characterisation decks used while designing are kept beside the benches: `benches/pump_dc.sp`, `benches/lock_detector.sp` and `benches/vco_step.sp`.
 
 ### Runs outside CI
 

@@ -120,3 +120,4 @@ Figures are from the extracted layouts (``signoff run`` of each block's configur
 - **83 units fill no rectangle.** The MIM generator's own array joins every top plate, so a spare unit would fail LVS by 1.2%. The units are placed one by one on a 12 x 7 grid, with C2 in the 84th place.
 - **Metal 4 over metal 3 counted beside the MIM model.** Magic's extraction gives each 30 x 30 um unit 79 fF between its plates besides the device, so the extracted C1 reads about 7 pF (4.6%) above the schematic's and C2 about 35 fF above. The kit's MIM model already counts the plate area, so this is probably counted twice. It is left in, since it errs toward a larger C1, and the filter's rows allow for it.
 - **Schematic faults no longer reach the rows.** Once the top level simulates the extracted blocks, a planted fault in a schematic alone changes no simulated netlist, so the narrow-diode and tenfold-C2 faults would not be caught by the rows they name. Both now change the schematic and the layout alike. One MIM unit stops at 30 x 30 um, so the tenfold C2 is four 27.2 um units below the C1 array.
+- **The model read the extracted pump's losses as the filter's R.** The model took R as 1/Re(Y) of VCTRL at 100 MHz. With the drawn pump in place that conductance holds the pump's own losses at 100 MHz (9.5 uS at ss_cold), so R read 36.0 kohm against 54.5 kohm, and the model's phase margin at ss_cold fell from 75.4 to 64.4 deg. R now comes from the C1 branch at 1 MHz and C2 from 10 MHz, and a unit test with a lossy path at 100 MHz holds it to 0.5%.

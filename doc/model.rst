@@ -24,7 +24,7 @@ Blocks
      - The pump's DC runs at the locked VCTRL
    * - Loop filter
      - R, C1 and C2 integrated exactly between pump events
-     - The filter's block run
+     - ``.ac`` of VCTRL with the idle pump and the VCO input: C2 at 10 MHz, R from the C1 branch at 1 MHz, C1 from the zero
    * - VCO
      - Tuning table every 50 mV, with the locked point and its slope
      - The VCO with its real load, one deck a point

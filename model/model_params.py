@@ -128,8 +128,29 @@ def pump_figures(values):
 
 
 # LOOP FILTER
+# C2 at 10 MHz, where the C1 branch is resistive. R from that branch at 1 MHz, where C1 is
+# about 1 kohm against R's 50 kohm: at 100 MHz the extracted pump's own losses read as a lower R.
+FILTER_MEASURES = [
+    ".control",
+    "set num_threads=1",
+    "ac dec 50 100 1g",
+    "let admittance = 1/v(vctrl)",
+    "let conductance = real(admittance)",
+    "let capacitance = imag(admittance)/(2*pi*frequency)",
+    "meas ac c2_total find capacitance at=10e6",
+    "let branch_r = real(1/(admittance - j(2*pi*frequency*c2_total)))",
+    "meas ac filter_r find branch_r at=1e6",
+    "let g_half = 0.5/filter_r",
+    "meas ac zero_hz when conductance=g_half cross=1",
+    "let filter_c1 = 1/(2*pi*zero_hz*filter_r)",
+    'echo "filter_r = $&filter_r"',
+    'echo "filter_c1 = $&filter_c1"',
+    'echo "filter_c2 = $&c2_total"',
+]
+
+
 def filter_deck(corner, vout):
-    """Admittance of VCTRL with the filter, the idle pump, the VCO input and the top level's wire."""
+    """Admittance of VCTRL with the filter, the idle pump and the VCO input, as the top level joins them."""
     lines = [corner.preamble("* Loop filter values seen on VCTRL")]
     lines += [
         "Vpd pd 0 0",
@@ -141,26 +162,10 @@ def filter_deck(corner, vout):
         "Xfilter vctrl 0 wh_loop_filter",
         "Xvco vdd 0 vctrl pd ibv ck wh_vco",
         "Cck ck 0 20f",
-        "Cwire vctrl 0 0.1p",
         "Itest 0 vctrl dc 0 ac 1",
         f"Vset set 0 {vout:.6f}",
         "Rset set vctrl 1e15",
-        ".control",
-        "set num_threads=1",
-        "ac dec 50 100 1g",
-        "let admittance = 1/v(vctrl)",
-        "let conductance = real(admittance)",
-        "let capacitance = imag(admittance)/(2*pi*frequency)",
-        # The C1 branch is a short at 100 MHz, and R C1 is exact from the zero of Re(Y).
-        "meas ac g_high find conductance at=100e6",
-        "meas ac c2_total find capacitance at=100e6",
-        "let g_half = 0.5*g_high",
-        "meas ac zero_hz when conductance=g_half cross=1",
-        "let filter_r = 1/g_high",
-        "let filter_c1 = 1/(2*pi*zero_hz*filter_r)",
-        'echo "filter_r = $&filter_r"',
-        'echo "filter_c1 = $&filter_c1"',
-        'echo "filter_c2 = $&c2_total"',
+        *FILTER_MEASURES,
         ".endc",
         ".end",
     ]

@@ -69,20 +69,20 @@ define recorded_run
 	  --out $(basename $@) > $@.log 2>&1; status=$$?; mv $@.log $@; exit $$status
 endef
 
-$(RECORDED)/ring500_%.txt: | logic
+$(RECORDED)/ring500_%.txt: | logic layout
 	$(call recorded_run,WH_RINGING_TAU_NS=500)
 
-$(RECORDED)/rising_%.txt: | logic
+$(RECORDED)/rising_%.txt: | logic layout
 	$(call recorded_run,WH_PAUSE_EDGE=rising)
 
-$(RECORDED)/reply50_%.txt: | logic
+$(RECORDED)/reply50_%.txt: | logic layout
 	$(call recorded_run,WH_REPLY_DEPTH=0.5)
 
 # HOLD IN MISMATCH
 # The whole circuit at 10 mV in five mismatch samples at tt, each from its own locked VCTRL.
 hold-mismatch: $(RECORDED)/hold_mismatch_10mv_tt.txt
 
-$(RECORDED)/hold_mismatch_10mv_tt.txt: | logic
+$(RECORDED)/hold_mismatch_10mv_tt.txt: | logic layout
 	mkdir -p $(RECORDED)
 	signoff sim $(CONFIG) hold --corner tt --at carrier_mv=10 --samples 5 --out $(basename $@) > $@.log 2>&1; \
 	  status=$$?; mv $@.log $@; exit $$status
@@ -101,7 +101,7 @@ define crossings_run
 	  status=$$?; mv $@.log $@; exit $$status
 endef
 
-$(RECORDED)/crossings_%.txt: | logic
+$(RECORDED)/crossings_%.txt: | logic layout
 	$(call crossings_run,$(CROSSING_BENCHES))
 
 # SENSE LAG
@@ -116,7 +116,7 @@ $(RECORDED)/sense_lag_%.txt:
 # LOCKD's falls after it and the worst ten-period CLKOUT error. One to three hours of one core each.
 acquisition: $(foreach corner,tt ss_cold,$(RECORDED)/acquisition_$(corner).txt)
 
-$(RECORDED)/acquisition_%.txt: | logic
+$(RECORDED)/acquisition_%.txt: | logic layout
 	$(call crossings_run,acquisition)
 
 clean:

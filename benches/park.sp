@@ -33,8 +33,8 @@ cckb ckb 0 20f
 vld ibld vdd 0
 vlm ibl vdd 0
 
-.ic v(vca)=0 v(xfilta.r12)=0 v(xfilta.c1)=0
-.ic v(vcb)={vdd} v(xfiltb.r12)={vdd} v(xfiltb.c1)={vdd}
+.ic v(vca)=0 v(xfilta.c1)=0
+.ic v(vcb)={vdd} v(xfiltb.c1)={vdd}
 
 * FORCED COPY
 * A third pump with its own bias has its output held by a source, for the park level,

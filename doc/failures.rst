@@ -104,6 +104,11 @@ At 10 mV the coupled carrier at SENSE's comparator is about 7 mV peak, and the c
 - SENSE's duty on a steady 10 mV carrier sits near 46% at every corner even without mismatch. The comparator chain's delay is 16.5 ns for a rise and 13.7 ns for a fall at tt (from the coupled input crossing the threshold to SENSE), most of it in the output inverters, which see the second stage's output fall at its 5 uA sink current. Shorter first inverters (l = 0.5 um) won 0.7%; a higher inverter trip point and twice the sink current did not help, and the rest is not traced.
 - In a pause the threshold node and the coupled input both relax to vb with a time constant of about 1.3 us, so the input-referred margin left at the held trip point, a few mV at 20 mV, falls below the comparator's offset in a sample whose offset has the wrong sign, and SENSE then flips once, about 2 us into the pause. At Cfb2 = 5 um one of five samples at tt did so at 1.99 us, inside the ringing bench's 2 us window; at 5.3 um (W/A about 0.43 at 20 mV) none did. The same sample still flips 1.3 to 1.7 us into the pause at three crossings (ff_cold, ff_hot_low, ss_cold with the passives low), so the fix is not complete and stays on the pending list. The margin depends on the offset's sign and size, so more samples may show it; a single flip in a pause does not raise ENABLE, which needs eight valid pairs in a row.
 
+  - Attempt 1 was the Cfb2 step from 5 to 5.3 um above.
+  - Attempt 2: the threshold node's resistor Rb twice as long (3000 um, about 2.6 us with the node's capacitance). The ringing bench at 20 mV over five mismatch samples at ss_cold with the passives low, where sample 1 had flipped 1.36 us into the pause (3.70 us, the carrier stopping at 2.34 us), counted no late edge in any sample. But SENSE's start-up bench at ss_cold found no steady toggling within 13 us of PD's release (limit 10 us): thr now rises from VSS after PD twice as slowly as the coupled input, so the two meet late (``signoff sim benches/crossings.toml ringing --corner ss_cold_passives_low --samples 5 --at only_mv=20`` and ``signoff sim benches/crossings.toml sense_startup --corner ss_cold``, 2026-12-24, on the tree of commit e0e9e56 with the one resistor changed, schematic). Not taken.
+  - Attempt 3: Rb and Rba both twice as long (3000 and 1380 um), so that thr and the input again rise together after PD. No late edge in the five samples at ss_cold with the passives low, and again no steady toggling within 13 us of PD's release at ss_cold (same commands and tree). Not taken.
+  - The three attempts show that the hold of the trip point through a pause and SENSE's start-up after PD are set by the same two RC time constants, which start-up bounds at about 1.3 us (8.2 us of the 10 us start-up at ss_cold as built). A longer hold needs a start-up path of its own, for example switches that tie thr and the input to vb for the first microseconds after PD, whose self-timed pulse would need its own bench at ss_cold. The row stays on the pending list with its best figure, the design as built.
+
 Drawn core
 ----------
 
@@ -120,4 +125,5 @@ Figures are from the extracted layouts (``signoff run`` of each block's configur
 - **83 units fill no rectangle.** The MIM generator's own array joins every top plate, so a spare unit would fail LVS by 1.2%. The units are placed one by one on a 12 x 7 grid, with C2 in the 84th place.
 - **Metal 4 over metal 3 counted beside the MIM model.** Magic's extraction gives each 30 x 30 um unit 79 fF between its plates besides the device, so the extracted C1 reads about 7 pF (4.6%) above the schematic's and C2 about 35 fF above. The kit's MIM model already counts the plate area, so this is probably counted twice. It is left in, since it errs toward a larger C1, and the filter's rows allow for it.
 - **Schematic faults no longer reach the rows.** Once the top level simulates the extracted blocks, a planted fault in a schematic alone changes no simulated netlist, so the narrow-diode and tenfold-C2 faults would not be caught by the rows they name. Both now change the schematic and the layout alike. One MIM unit stops at 30 x 30 um, so the tenfold C2 is four 27.2 um units below the C1 array.
+- **The park bench named a node that the extracted filter does not have.** ``benches/park.sp`` set initial conditions on the midpoint of the zero resistor's two segments (``r12``), a node of the schematic alone; with the extracted filter in place ngspice stopped on the ``.ic`` line at every corner, and the clean-clone CI run of commit e0e9e56 failed on the park row alone. The initial conditions now name only VCTRL and C1, which both netlists have, and the operating point sets the midpoint between them.
 - **The model read the extracted pump's losses as the filter's R.** The model took R as 1/Re(Y) of VCTRL at 100 MHz. With the drawn pump in place that conductance holds the pump's own losses at 100 MHz (9.5 uS at ss_cold), so R read 36.0 kohm against 54.5 kohm, and the model's phase margin at ss_cold fell from 75.4 to 64.4 deg. R now comes from the C1 branch at 1 MHz and C2 from 10 MHz, and a unit test with a lossy path at 100 MHz holds it to 0.5%.

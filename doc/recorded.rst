@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-These runs are too long for CI, or only needed once before the corners are closed. Each was run once on the schematic, and the figures below are copied from the outputs that the make targets write to ``build/recorded/``. Failures are kept as run.
+These runs are too long for CI, or only needed once before the corners are closed. Each was run once, on the schematic unless its section names the drawn core's extracted netlists, and the figures below are copied from the outputs that the make targets write to ``build/recorded/``. Failures are kept as run.
 
 Crossings of the operating ranges
 ---------------------------------

@@ -16,56 +16,60 @@ WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcon
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-24 (commit 06393bc; see Run times), which ended SIGNOFF PASS; the same figures came from the runs on commit d18b6fd that preceded it. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
+Every figure below is from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-25 (commit ccc2743; see Run times), which ended SIGNOFF PASS. The run before it, of commit e0e9e56, gave the same figures to the digits shown in every other row but failed on the park row, whose bench did not run on the extracted filter (`doc/failures.rst`). In that run every bench that holds the charge pump, the loop filter or the VCO simulates them from their layouts, extracted by Magic with their wiring capacitance (source: extracted core); the bias block, limiter, SENSE and lock detector are schematics, and the logic is its gate netlist on kit cells at transistor level. Signoff prints these rows as "met on the schematic", since part of each netlist is still a schematic. Rows whose benches hold none of the drawn blocks say schematic. The last column gives the figures of the last CI run on the schematic core (commit 06393bc), where extraction moved them, and "same" where it did not at the digits shown. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Pause error, 10 mV, last ten periods | at most 0.6 % | 0.02122 | 0.01552 | 0.02069 | schematic |
-| Pause error at typical, 10 mV (stretch) | at most 0.34 % | 0.02122 |  |  | schematic |
-| Pause error, 8 mV (stretch) | at most 0.6 % | 0.02053 |  |  | schematic |
-| ENABLE delay after the first missing edge, 10 mV | at most 150 ns | 62.75 | 63.72 | 60.91 | schematic |
-| ENABLE delay, 100 mV | at most 150 ns | 61.29 | 61.62 | 60.58 | schematic |
-| ENABLE early rises, 10 mV and 100 mV | at most 0 rises | 0 | 0 | 0 | schematic |
-| ENABLE return after the carrier, 10 mV | at most 12 periods | 8.196 | 8.206 | 8.171 | schematic |
-| Locked start residual | at most 0.03 % | 0.005393 | 0.004383 | 0.005881 | schematic |
-| Lock error before the pause, typical | at most 0.1 % | 0.000285 |  |  | schematic |
-| Lock error before the pause | at most 0.1 % | 0.000285 | 0.004035 | 0.004098 | schematic |
-| Largest period deviation | at most 5 % | 1.127 | 0.7284 | 1.142 | schematic |
-| Limiter hysteresis | 3 to 7 mV | 4.758 | 4.28 | 5.753 | schematic |
-| Limiter hysteresis, 20 mismatch samples | 3 to 7 mV | 4.647 to 4.979 |  |  | schematic |
-| Limiter noise, 1 to 100 MHz, source included | at most 250 uVrms | 120.5 | 98.41 | 146.5 | schematic, .noise |
-| Limiter start-up after PD | at most 10 us | 1.664 | 1.96 | 1.295 | schematic |
-| VCO start-up after PD, lowest VCTRL | at most 2 us | 0.02101 | 0.02705 | 0.02101 | schematic |
-| Loop filter C1/C2 with VCO input and wiring | at least 100 | 164.6 | 170.3 | 158 | schematic, .ac |
-| Supply current while tracking | at most 450 uA | 287.5 |  |  | schematic |
-| Lock time, field-on to LOCKD (model) | at most 100 us | 23.6 | 46.51 | 31.2 | model |
-| Phase margin, 1 uA and 4 uA (model) | at least 50 deg | 74.63 | 75.44 | 74.85 | model |
-| Model against transistors, end of pause | at most 0.2 % | 0.004115 | 0.003654 | 0.007604 | model and schematic |
-| Model's ENABLE delay against the transistors', 100 mV (project row) | at most 10 ns | 0.1351 | 0.1785 | 0.7454 | model and schematic |
-| LOCKD falls in the 20 us after lock, each lock case (model, project row) | at most 0 falls | 0 | 0 | 0 | model |
-| Worst ten-period CLKOUT error after lock (model, project row) | at most 0.6 % | 0.1131 | 0.0785 | 0.1212 | model |
-| Logic bench failures | at most 0 failures | 0 |  |  | Icarus, RTL |
-| Unknown outputs after reset | at most 0 outputs | 0 |  |  | Icarus, RTL |
-| Logic setup slack, slow corner, 5% derate | at least 0 ns | 7.471 |  |  | routed logic |
-| Logic hold slack, fast corner, 5% derate | at least 0 ns | 0.167 |  |  | routed logic |
-| Logic routing, DRC and antenna violations | at most 0 violations | 0 |  |  | routed logic |
-| Pull-in from 20 mV either side (project row) | at most 0.25 % | 0.0847 | 0.07046 | 0.135 | schematic |
-| PFD refires without a clock edge (project row) | at most 0 pulses | 0 | 0 | 0 | gate netlist on transistors |
-| Shortest PFD clear (project row) | at least 0.45 ns | 0.6587 | 1.105 | 0.476 | gate netlist on transistors |
-| Bias line settling after PD (project row) | at most 0.1 us | 0.05587 | 0.05497 | 0.05736 | schematic |
-| VCTRL to its park level from either rail (project row) | at most 100 us | 63.98 | 74.94 | 52.78 | schematic |
-| Supply current in power-down, 10 mV carrier (project row) | at most 10 uA | 5.873 | 4.924 | 8.002 | schematic |
-| Late SENSE edges, 12 mV to 1 V, 100 and 500 ns ringing (project row) | at most 0 edges | 0 | 0 | 0 | schematic |
-| Ringing cases with SENSE missing a carrier period (project row) | at most 0 cases | 0 | 0 | 0 | schematic |
-| Late SENSE edges at 20 mV, 5 mismatch samples (project row) | at most 0 edges | 0 |  |  | schematic |
-| SENSE periods without one rise, 10 mV, 20 mismatch samples (project row) | at most 0 periods | 0 | 0 | 0 | schematic |
-| SENSE duty, 10 mV, 20 mismatch samples (project row) | 30 to 70 % | 32.05 to 55.12 | 32.11 to 55.15 | 31.51 to 55.81 | schematic |
-| SENSE periods without one rise, 8 mV, 20 samples (project row, stretch) | at most 0 periods | 0 |  |  | schematic |
-| SENSE duty, 8 mV, 20 samples (project row, stretch) | 30 to 70 % | 27.66 to 57.78 (missed) |  |  | schematic |
-| SENSE start-up after PD, 10 mV (project row) | at most 10 us | 6.682 | 8.158 | 5.205 | schematic |
-| SENSE supply current (project row, stretch) | at most 45 uA | 46.05 (missed) | 42.43 | 49.64 (missed) | schematic |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Schematic, 06393bc (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|---|
+| Pause error, 10 mV, last ten periods | at most 0.6 % | 0.02056 | 0.01501 | 0.02096 | extracted core | 0.02122 / 0.01552 / 0.02069 |
+| Pause error at typical, 10 mV (stretch) | at most 0.34 % | 0.02056 |  |  | extracted core | 0.02122 |
+| Pause error, 8 mV (stretch) | at most 0.6 % | 0.02065 |  |  | extracted core | 0.02053 |
+| ENABLE delay after the first missing edge, 10 mV | at most 150 ns | 62.77 | 64.43 | 60.78 | extracted core | 62.75 / 63.72 / 60.91 |
+| ENABLE delay, 100 mV | at most 150 ns | 61.32 | 62.36 | 60.44 | extracted core | 61.29 / 61.62 / 60.58 |
+| ENABLE early rises, 10 mV and 100 mV | at most 0 rises | 0 | 0 | 0 | extracted core | same |
+| ENABLE return after the carrier, 10 mV | at most 12 periods | 8.196 | 8.216 | 8.169 | extracted core | 8.196 / 8.206 / 8.171 |
+| Locked start residual | at most 0.03 % | 0.01499 | 0.02154 | 0.009391 | extracted core | 0.005393 / 0.004383 / 0.005881 |
+| Lock error before the pause, typical | at most 0.1 % | 0.007269 |  |  | extracted core | 0.000285 |
+| Lock error before the pause | at most 0.1 % | 0.007269 | 0.0135 | 0.002272 | extracted core | 0.000285 / 0.004035 / 0.004098 |
+| Largest period deviation | at most 5 % | 1.055 | 0.6966 | 1.015 | extracted core | 1.127 / 0.7284 / 1.142 |
+| Limiter hysteresis | 3 to 7 mV | 4.758 | 4.28 | 5.753 | schematic | same |
+| Limiter hysteresis, 20 mismatch samples | 3 to 7 mV | 4.647 to 4.979 |  |  | schematic | same |
+| Limiter noise, 1 to 100 MHz, source included | at most 250 uVrms | 120.5 | 98.41 | 146.5 | schematic, .noise | same |
+| Limiter start-up after PD | at most 10 us | 1.664 | 1.96 | 1.295 | schematic | same |
+| VCO start-up after PD, lowest VCTRL | at most 2 us | 0.0308 | 0.03869 | 0.02569 | extracted core | 0.02101 / 0.02705 / 0.02101 |
+| Loop filter C1/C2 with VCO input and wiring | at least 100 | 166.6 | 172.3 | 160.2 | extracted core, .ac | 164.6 / 170.3 / 158 |
+| Supply current while tracking | at most 450 uA | 292.8 |  |  | extracted core | 287.5 |
+| Lock time, field-on to LOCKD (model) | at most 100 us | 25.73 | 51.6 | 32.58 | model, block runs on the extracted core | 23.6 / 46.51 / 31.2 |
+| Phase margin, 1 uA and 4 uA (model) | at least 50 deg | 73.8 | 76.64 | 74.7 | model, block runs on the extracted core | 74.63 / 75.44 / 74.85 |
+| Model against transistors, end of pause | at most 0.2 % | 0.006335 | 0.005147 | 0.008852 | model and extracted core | 0.004115 / 0.003654 / 0.007604 |
+| Model's ENABLE delay against the transistors', 100 mV (project row) | at most 10 ns | 0.07367 | 0.9422 | 0.8714 | model and extracted core | 0.1351 / 0.1785 / 0.7454 |
+| LOCKD falls in the 20 us after lock, each lock case (model, project row) | at most 0 falls | 0 | 0 | 0 | model, block runs on the extracted core | same |
+| Worst ten-period CLKOUT error after lock (model, project row) | at most 0.6 % | 0.1243 | 0.0889 | 0.1262 | model, block runs on the extracted core | 0.1131 / 0.0785 / 0.1212 |
+| Logic bench failures | at most 0 failures | 0 |  |  | Icarus, RTL | same |
+| Unknown outputs after reset | at most 0 outputs | 0 |  |  | Icarus, RTL | same |
+| Logic setup slack, slow corner, 5% derate | at least 0 ns | 7.471 |  |  | routed logic | same |
+| Logic hold slack, fast corner, 5% derate | at least 0 ns | 0.167 |  |  | routed logic | same |
+| Logic routing, DRC and antenna violations | at most 0 violations | 0 |  |  | routed logic | same |
+| Pull-in from 20 mV either side (project row) | at most 0.25 % | 0.08594 | 0.07071 | 0.1188 | extracted core | 0.0847 / 0.07046 / 0.135 |
+| PFD refires without a clock edge (project row) | at most 0 pulses | 0 | 0 | 0 | gate netlist on transistors | same |
+| Shortest PFD clear (project row) | at least 0.45 ns | 0.6587 | 1.105 | 0.476 | gate netlist on transistors | same |
+| Bias line settling after PD (project row) | at most 0.1 us | 0.05557 | 0.05527 | 0.05816 | extracted core | 0.05587 / 0.05497 / 0.05736 |
+| VCTRL to its park level from either rail (project row) | at most 100 us | 66.95 | 78.05 | 55.56 | extracted core | 63.98 / 74.94 / 52.78 |
+| Supply current in power-down, 10 mV carrier (project row) | at most 10 uA | 5.873 | 4.924 | 8.004 | extracted core | 5.873 / 4.924 / 8.002 |
+| Late SENSE edges, 12 mV to 1 V, 100 and 500 ns ringing (project row) | at most 0 edges | 0 | 0 | 0 | schematic | same |
+| Ringing cases with SENSE missing a carrier period (project row) | at most 0 cases | 0 | 0 | 0 | schematic | same |
+| Late SENSE edges at 20 mV, 5 mismatch samples (project row) | at most 0 edges | 0 |  |  | schematic | same |
+| SENSE periods without one rise, 10 mV, 20 mismatch samples (project row) | at most 0 periods | 0 | 0 | 0 | schematic | same |
+| SENSE duty, 10 mV, 20 mismatch samples (project row) | 30 to 70 % | 32.05 to 55.12 | 32.11 to 55.15 | 31.51 to 55.81 | schematic | same |
+| SENSE periods without one rise, 8 mV, 20 samples (project row, stretch) | at most 0 periods | 0 |  |  | schematic | same |
+| SENSE duty, 8 mV, 20 samples (project row, stretch) | 30 to 70 % | 27.66 to 57.78 (missed) |  |  | schematic | same |
+| SENSE start-up after PD, 10 mV (project row) | at most 10 us | 6.682 | 8.158 | 5.205 | schematic | same |
+| SENSE supply current (project row, stretch) | at most 45 uA | 46.05 (missed) | 42.43 | 49.64 (missed) | schematic | same |
 
-Every locked row and every project row is met at tt, ss_cold and ff_hot. Two stretch rows are missed: SENSE's duty at 8 mV falls to 27.7% in one of 20 samples, and SENSE draws 46 and 49.6 uA at tt and ff_hot against the 45 uA aimed at, since its comparator now has two resistor-loaded stages ahead of the mirror stage. The whole circuit locks to a 10 mV carrier, drops ENABLE 61 to 64 ns after the first missing edge at 10 mV and 100 mV, holds CLKOUT within 0.022% through the pause at every corner and raises ENABLE again 8.2 periods after the carrier returns. SENSE toggles once in every period of a steady 10 mV carrier in all 60 mismatch sample runs (0.96 mV sigma of comparator offset at the input, 30 DC samples at tt). The macro draws 287.5 uA while tracking at tt against 450 uA, and 4.9 to 8.0 uA in power-down, nearly all of it the park divider, which holds VCTRL at its park level through PD so that the lock time stays within its row. Three design targets of SENSE stay open on the pending list (the window ratio, the envelope's rise and decay times, and how long SENSE holds its state in a pause against its offset). The cases run outside CI (500 ns ringing at 30 mV and 1 V, a pause at a rising crossing, a card reply, the crossings of the operating ranges, the hold over mismatch, the acquisition from PD) are in `doc/recorded.rst`. The VCO's jitter is not estimated yet, and no block is drawn, so no figure comes from an extracted layout.
+Every locked row and every project row is met at tt, ss_cold and ff_hot with the extracted core. Two stretch rows are missed: SENSE's duty at 8 mV falls to 27.7% in one of 20 samples, and SENSE draws 46 and 49.6 uA at tt and ff_hot against the 45 uA aimed at, since its comparator has two resistor-loaded stages ahead of the mirror stage. The whole circuit locks to a 10 mV carrier, drops ENABLE 60 to 65 ns after the first missing edge at 10 mV and 100 mV, holds CLKOUT within 0.021% through the pause at every corner and raises ENABLE again 8.2 periods after the carrier returns. SENSE toggles once in every period of a steady 10 mV carrier in all 60 mismatch sample runs (0.96 mV sigma of comparator offset at the input, 30 DC samples at tt). The macro draws 292.8 uA while tracking at tt against 450 uA, and 4.9 to 8.0 uA in power-down, nearly all of it the park divider, which holds VCTRL at its park level through PD so that the lock time stays within its row.
+
+Extraction moved the locked start residual most, from 0.004 to 0.006% to 0.009 to 0.022% (0.0215% at ss_cold against 0.03%), and the lock error before the pause from 0.0003 to 0.004% to 0.002 to 0.0135%. LOCKD rises 2.88 us into the ss_cold hold run, 0.7 us before the pause, so the pump's step from 4 to 1 uA is still settling in the last microsecond before it, where VCTRL stands 0.15 to 0.55 mV off C1 (read from the waves of `signoff sim signoff/wurren_hold.toml hold --corner ss_cold`, 2026-12-24, commit e0e9e56, extracted core); why the extracted pump leaves more of that step than the schematic one was not traced. The extracted C1, about 7 pF above the schematic's (`doc/failures.rst`), lengthens the model's lock time by 1.4 to 5.1 us and the park time by 3 us; the extracted ring starts about 10 ns later after PD, and the tracking current rises by 5 uA. With the extracted ring the locked VCTRL at ss_cold is 1.1014 V (the same run's block runs), inside the pump's output range, which ends at VDD - 0.4 V (1.22 V at 1.62 V).
+
+Three design targets of SENSE stay open on the pending list (the window ratio, the envelope's rise and decay times, and how long SENSE holds its state in a pause against its offset), each with three recorded attempts in `doc/failures.rst`. The cases run outside CI (500 ns ringing at 30 mV and 1 V, a pause at a rising crossing, a card reply, the crossings of the operating ranges, the hold over mismatch, the acquisition from PD) are in `doc/recorded.rst`, each naming whether it ran on the schematic or the extracted core. The VCO's jitter is not estimated yet. The bias block, limiter, SENSE and lock detector are not drawn, so their own rows are schematic figures.
 
 ## Ports
 
@@ -150,7 +154,9 @@ make sense-lag      # SENSE's lag behind REF from 5 mV to 1 V, steady and throug
 
 ## Run times
 
-- The clean-clone CI run of 2026-12-24 (`git clone` of main at commit 06393bc, `.ci/run` with an empty HOME, eight cores, nothing else running) exited 0 after 67 minutes (4,038 s) and used 426 minutes of CPU (423 user, 3 system, from the shell's `times`). `signoff run` ended with the line SIGNOFF PASS: the 40 specification items took 52 minutes and the four planted faults, all caught, 14 minutes. This is above the budget of 45 minutes and 200 CPU minutes, and on two cores it would take well over three hours, beyond CI's hard limit of 120 minutes. The run before it that passed (commit 0cd893a) took 52 minutes and 332 CPU minutes; the SENSE steady rows now run 20 mismatch samples at each of three corners, and the planted pump fault reruns the model bench at three corners.
-- What dominates: the seven hold runs (their folders were last written 35 minutes after the run began), most of it the 7.7 us whole-circuit transient; then the three tracking benches, the PFD reset bench, the model benches and the 80 SENSE steady-carrier sample runs. These are times with eight benches side by side; a hold run at tt alone on an idle machine took 23 minutes before the second sample stream.
+- The clean-clone CI run of 2026-12-25 (`git clone` of main at commit ccc2743, `.ci/run` with an empty HOME and CI=true, eight cores) exited 0 after 84 minutes (5,024 s) and used 457 minutes of CPU (454 user, 3 system, from `/usr/bin/time -v`). Two whole-circuit acquisition runs (`make acquisition`, one core each) ran beside it, so the eight cores were shared by ten simulations for most of the run. `signoff run signoff/wurren_hold.toml` ended with the line SIGNOFF PASS: the 40 specification items took 68 minutes (4,086 s) and the four planted faults, all caught, 13 minutes (801 s); the three drawn blocks' configurations took under two minutes together. The run of commit e0e9e56 before it took 78 minutes and 417 CPU minutes and failed on the park row (`doc/failures.rst`); the last run on the schematic core (commit 06393bc, nothing else running) took 67 minutes and 426 CPU minutes.
+- This is above the budget of 45 minutes and 200 CPU minutes, and on two cores it would take nearly four hours (457 CPU minutes over two), beyond CI's hard limit of 120 minutes. It is recorded here and not met.
+- What dominates: the seven hold runs, each about 46 minutes in this run (about 4 minutes of VCTRL search, 5 of the first run that corrects it, and 36.5 to 40 minutes of the 7.7 us whole-circuit transient: 38 at tt, 38.5 at ss_cold and 36.5 at ff_hot at 10 mV, from the run folders' hold.sp and hold.txt times), about 320 of the 457 CPU minutes; then the three tracking benches, the PFD reset bench, the model benches and the 80 SENSE steady-carrier sample runs.
 - The VCTRL search and the model's tuning table run one VCO a deck (`doc/recorded.rst`, time step and solver). The whole-circuit transients keep trtol 1, which a kit flip-flop needs at a CK edge (`doc/failures.rst`).
-- The lever left is the logic, whose 1,199 transistors (95 kit cells, 27 flip-flops) dominate every whole-circuit time point: fewer flip-flops, or one counter shared by the no-carrier and freeze counts, would shorten every hold and tracking run. A shorter lead-in does not fit, because LOCKD rises only 0.7 us before the pause at ss_cold.
+- The lever left is the logic, whose 1,199 transistors (95 kit cells, 27 flip-flops) dominate every whole-circuit time point: fewer flip-flops, or one counter shared by the no-carrier and freeze counts, would shorten every hold and tracking run. A shorter lead-in would need the hold to start with the lock detector locked as well as the loop filter, and with the logic's state to match: RELOCK is high from reset until ENABLE's first rise, 0.534 us into the run, and the pump's current step follows LOCKD. Neither is built; LOCKD rises only 0.7 us before the pause at ss_cold with the lead-in as it is.
+

@@ -362,5 +362,23 @@ Each sample's whole-circuit VCO ran up to 2.2% off at the search's VCTRL, and on
 Acquisition from power-down
 ---------------------------
 
-``make acquisition`` releases PD with a steady 10 mV carrier and VCTRL parked, and runs the whole circuit until 8 us after LOCKD's first rise (``benches/acquisition_bench.py``). It printed, at tt, on 2026-12-24 with the lock detector as built and the single-stage SENSE comparator before it was replaced (the lock detector's working branch before its merge, 50110d9; schematic): ENABLE's first rise 1.29 us after the release, LOCKD's first rise at 24.04 us and no LOCKD fall after it, and a worst ten-period CLKOUT error of 0.140% after the first rise, against 0.6%. The run took 2 h 9 min of one core. The ss_cold run of that tree and a tt run on the three-stage SENSE were started and stopped unfinished, so no figure is kept from them; both stay open in ``signoff/pending`` (``acquisition_runs``).
+``make acquisition`` releases PD with a steady 10 mV carrier and VCTRL parked, and runs the whole circuit until 8 us after LOCKD's first rise (``benches/acquisition_bench.py``). It ran on 2026-12-25 at commit ccc2743, a clean clone, with the drawn pump, filter and VCO extracted and the other blocks as schematics (extracted core). Times are from PD's release. The ss_cold run, started beside it, is not recorded here: it had not finished when this was written, and it stays open in ``signoff/pending`` (``acquisition_runs``). The tt run shared the machine with the clean-clone CI run for its first 90 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ENABLE's first rise (us)
+     - LOCKD's first rise (us)
+     - LOCKD falls after it
+     - Worst ten-period CLKOUT error after it (%, limit 0.6)
+     - Wall time, one core each
+   * - tt
+     - 1.300
+     - 22.38
+     - 0
+     - 0.215
+     - 2 h 7 min
+
+At tt, read from the run's waves: ENABLE rose once and stayed high. CLKOUT ran 5.3% fast from the parked VCTRL, came within 0.2% 3 us after the release and settled on the filter's R C1 tail, from -0.18% at 4 us to -0.015% at 22 us, with VCTRL approaching C1 (0.844 V against 0.850 V). At LOCKD's rise the pump stepped from 4 to 1 uA and CLKOUT ran at most +0.215% over ten periods, back within 0.02% 2.5 us after the rise, and between -0.037% and -0.029% from 4.5 us after it to the end of the run; the lock detector's C_LD kept falling and LOCKD stayed high to the end of the run. The run before SENSE's comparator was replaced (schematic core, 2026-12-24) gave 1.29 us, 24.04 us, no fall and 0.140%.
 

@@ -310,4 +310,4 @@ The landing that closed the corners on the schematic was read as at a design rev
      - From power-down with a steady 10 mV carrier, LOCKD rose while the phase was still settling, the pump's current step kicked CLKOUT by +0.68% and -1.24%, and LOCKD fell and rose again.
      - medium
      - While unlocked, the lock detector adds five charge units under ERR, so lock needs an ERR duty below about 1.6% and is lost above 8.6%; the model's lock detector follows it.
-     - Project rows ``lockd_steady`` and ``locked_error`` on the model at every corner; ``make acquisition`` (whole circuit from PD's release, extracted core, commit ccc2743): at tt LOCKD rose once, 22.4 us after the release, and CLKOUT kept within 0.215% over any ten periods after it; the ss_cold run is open in ``signoff/pending`` (``doc/recorded.rst``).
+     - Project rows ``lockd_steady`` and ``locked_error`` on the model at every corner; ``make acquisition`` (whole circuit from PD's release, extracted core, commit ccc2743): LOCKD rose once, 22.4 us (tt) and 56.4 us (ss_cold) after the release, did not fall, and CLKOUT kept within 0.215% (tt) and 0.041% (ss_cold) over any ten periods after it (``doc/recorded.rst``).

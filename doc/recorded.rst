@@ -386,7 +386,7 @@ Acquisition from power-down
      - 0.041
      - 3 h 55 min
 
-At tt, read from the run's waves: ENABLE rose once and stayed high. CLKOUT ran 5.3% fast from the parked VCTRL, came within 0.2% 3 us after the release and settled on the filter's R C1 tail, from -0.18% 3 us after the release to -0.015% just before LOCKD rose, with VCTRL approaching C1 (0.844 V against 0.850 V). At LOCKD's rise the pump stepped from 4 to 1 uA and CLKOUT ran at most +0.215% over ten periods, back within 0.02% 2.5 us after the rise, and between -0.037% and -0.029% from 4.5 us after it to the end of the run; the lock detector's C_LD kept falling and LOCKD stayed high to the end of the run. The run before SENSE's comparator was replaced (schematic core, 2026-12-24) gave 1.29 us, 24.04 us, no fall and 0.140%.
+At tt, read from the run's waves: ENABLE rose once and stayed high. CLKOUT ran 5.3% fast from the parked VCTRL, came within 0.2% 3 us after the release (-0.18%) and settled on the filter's R C1 tail to -0.015% just before LOCKD rose, with VCTRL approaching C1 (0.844 V against 0.850 V). At LOCKD's rise the pump stepped from 4 to 1 uA and CLKOUT ran at most +0.215% over ten periods, back within 0.02% 2.5 us after the rise, and between -0.037% and -0.029% from 4.5 us after it to the end of the run, while the lock detector's C_LD kept falling and LOCKD stayed high. The run before SENSE's comparator was replaced (the lock detector's working branch at 50110d9, schematic core, 2026-12-24) gave 1.29 us, 24.04 us, no fall and 0.140%.
 
 At ss_cold, read from the run's waves: ENABLE rose once and stayed high. The parked VCTRL (0.80 V, VDD/2) left CLKOUT 26% slow; the pump slewed it through the locked frequency to +0.58% 15 to 18 us after the release, and the R C1 tail brought it to +0.03% at 42 us and +0.01% at 51 us, with C1 rising from 0.80 to 1.100 V, the locked VCTRL of the same corner's block runs (1.1014 V). At LOCKD's rise CLKOUT moved to -0.041% over ten periods, and from 3 us after it stayed between -0.004% and +0.019% to the end of the run; LOCKD stayed high. When LOCKD rose CLKOUT was 0.01% fast, where at tt it was 0.015% slow, and the step is smaller and of the other sign. LOCKD's 56.4 us is within the specification's 100 us lock time; the model's lock-time row at ss_cold (field-on to LOCKD) reads 51.6 us.
 

@@ -16,7 +16,7 @@ WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcon
 
 ## Results
 
-Every figure below is from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-25 (commit ccc2743; see Run times), which ended SIGNOFF PASS. The run before it, of commit e0e9e56, gave the same figures to the digits shown in every other row but failed on the park row, whose bench did not run on the extracted filter (`doc/failures.rst`). In that run every bench that holds the charge pump, the loop filter or the VCO simulates them from their layouts, extracted by Magic with their wiring capacitance (source: extracted core); the bias block, limiter, SENSE and lock detector are schematics, and the logic is its gate netlist on kit cells at transistor level. Signoff prints these rows as "met on the schematic", since part of each netlist is still a schematic. Rows whose benches hold none of the drawn blocks say schematic. The last column gives the figures of the last CI run on the schematic core (commit 06393bc), where extraction moved them, and "same" where it did not at the digits shown. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
+Every figure below is from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-25 (commit ccc2743; see Run times), which ended SIGNOFF PASS. The run before it, of commit e0e9e56, gave the same figures to the digits shown in every other row but failed on the park row, whose bench did not run on the extracted filter (`doc/failures.rst`). In the run of ccc2743 every bench that holds the charge pump, the loop filter or the VCO simulates them from their layouts, extracted by Magic with their wiring capacitance (source: extracted core); the bias block, limiter, SENSE and lock detector are schematics, and the logic is its gate netlist on kit cells at transistor level. Signoff prints these rows as "met on the schematic", since part of each netlist is still a schematic. Rows whose benches hold none of the drawn blocks say schematic. The last column gives the figures of the last CI run on the schematic core (commit 06393bc), where extraction moved them, and "same" where it did not at the digits shown. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Schematic, 06393bc (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|---|
@@ -156,7 +156,7 @@ make sense-lag      # SENSE's lag behind REF from 5 mV to 1 V, steady and throug
 
 - The clean-clone CI run of 2026-12-25 (`git clone` of main at commit ccc2743, `.ci/run` with an empty HOME and CI=true, eight cores) exited 0 after 84 minutes (5,024 s) and used 457 minutes of CPU (454 user, 3 system, from `/usr/bin/time -v`). Two whole-circuit acquisition runs (`make acquisition`, one core each) ran beside it, so the eight cores were shared by ten simulations for most of the run. `signoff run signoff/wurren_hold.toml` ended with the line SIGNOFF PASS: the 40 specification items took 68 minutes (4,086 s) and the four planted faults, all caught, 13 minutes (801 s); the three drawn blocks' configurations took under two minutes together. The run of commit e0e9e56 before it took 78 minutes and 417 CPU minutes and failed on the park row (`doc/failures.rst`); the last run on the schematic core (commit 06393bc, nothing else running) took 67 minutes and 426 CPU minutes.
 - This is above the budget of 45 minutes and 200 CPU minutes, and on two cores it would take nearly four hours (457 CPU minutes over two), beyond CI's hard limit of 120 minutes. It is recorded here and not met.
-- What dominates: the seven hold runs, each about 46 minutes in this run (about 4 minutes of VCTRL search, 5 of the first run that corrects it, and 36.5 to 40 minutes of the 7.7 us whole-circuit transient: 38 at tt, 38.5 at ss_cold and 36.5 at ff_hot at 10 mV, from the run folders' hold.sp and hold.txt times), about 320 of the 457 CPU minutes; then the three tracking benches, the PFD reset bench, the model benches and the 80 SENSE steady-carrier sample runs.
+- What dominates: the seven hold runs, each about 46 minutes in this run (about 4 minutes of VCTRL search, 5 of the first run that corrects it, and 36 to 41 minutes of the 7.7 us whole-circuit transient: 38 at tt, 38.5 at ss_cold and 36.5 at ff_hot at 10 mV, from the run folders' hold.sp and hold.txt times), one core each on a shared machine, so at most about 320 of the 457 CPU minutes; then the three tracking benches, the PFD reset bench, the model benches and the 80 SENSE steady-carrier sample runs.
 - The VCTRL search and the model's tuning table run one VCO a deck (`doc/recorded.rst`, time step and solver). The whole-circuit transients keep trtol 1, which a kit flip-flop needs at a CK edge (`doc/failures.rst`).
 - The lever left is the logic, whose 1,199 transistors (95 kit cells, 27 flip-flops) dominate every whole-circuit time point: fewer flip-flops, or one counter shared by the no-carrier and freeze counts, would shorten every hold and tracking run. A shorter lead-in would need the hold to start with the lock detector locked as well as the loop filter, and with the logic's state to match: RELOCK is high from reset until ENABLE's first rise, 0.534 us into the run, and the pump's current step follows LOCKD. Neither is built; LOCKD rises only 0.7 us before the pause at ss_cold with the lead-in as it is.
 

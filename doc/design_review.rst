@@ -311,3 +311,21 @@ The landing that closed the corners on the schematic was read as at a design rev
      - medium
      - While unlocked, the lock detector adds five charge units under ERR, so lock needs an ERR duty below about 1.6% and is lost above 8.6%; the model's lock detector follows it.
      - Project rows ``lockd_steady`` and ``locked_error`` on the model at every corner; ``make acquisition`` (whole circuit from PD's release, extracted core, commit ccc2743): LOCKD rose once, 22.4 us (tt) and 56.4 us (ss_cold) after the release, did not fall, and CLKOUT kept within 0.215% (tt) and 0.041% (ss_cold) over any ten periods after it (``doc/recorded.rst``).
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - RV8
+     - With PD tied low through a VDD ramp, LOCKD rose on a clock far from 13.56 MHz.
+     - medium
+     - The README requires PD high while VDD ramps.
+     - No bench ramps VDD.

@@ -14,7 +14,7 @@ SENSE is a block of its own, ``wh_sense``, placed beside the limiter and fed fro
 - **Load modulation.** A card reply dips the envelope by up to about 60% for 590 ns at a time. The slow decay keeps the window near its unloaded value through a dip, so the loaded carrier still crosses it.
 - **Offset.** Two offsets count. The mismatch between each detector and its replica and between the two threshold halves moves the window's ratio. The comparator's own offset does not shift both thresholds harmlessly, as this note first held: at 10 mV the coupled carrier is only about 7.5 mV peak and the half window about 1.5 mV, so an offset of a few mV puts both trip points outside the carrier's swing and SENSE stops (``doc/failures.rst``). Its budget is therefore about 1 mV sigma at the input. The pair, 64 um2 a side, gives most of the 0.96 mV sigma read at tt (30 DC samples); the resistor loads match to a fraction of a percent, and the mirror stage's few mV are divided by the two stages' gain ahead of it. The offset also sets SENSE's duty on a weak carrier (about 4.5% a mV at 10 mV), which must stay between 30% and 70% for the two sample streams, and how long SENSE holds its state in a pause after the ringing has died: the threshold and the input both relax to vb in about 1.3 us, so the held margin, a few mV at 20 mV, shrinks until it meets the offset.
 - **Power-down.** PD turns every current off through switches at the rails, and discharges the detectors' hold nodes to their replica levels, so the block starts from a known state.
-- **Budget.** 46.0 uA at tt, 42.4 uA at ss_cold and 49.6 uA at ff_hot with a 10 mV carrier (the comparator's two resistor-loaded stages take 15 uA of it), within the 450 uA row but above the 45 uA aimed at, a stretch row. The extra load on RFIN stays below 0.5 pF, so the noise row (REF's Schmitt input) is not moved.
+- **Budget.** 46.0 uA at tt, 42.4 uA at ss_cold and 49.6 uA at ff_hot with a 10 mV carrier (the comparator's two resistor-loaded stages take 15 uA of it), within the 450 uA row but above the 45 uA aimed at, a stretch row. SENSE on RFIN beside the limiter, as the top level wires them, raises the input-referred noise at REF's Schmitt input. The noise row's figures are for the limiter alone, since the noise deck leaves SENSE off RFIN.
 
 Sampling
 --------

@@ -33,7 +33,7 @@ Every figure below is from the `signoff run signoff/wurren_hold.toml` of the cle
 | Largest period deviation | at most 5 % | 1.055 | 0.6966 | 1.015 | extracted core | 1.127 / 0.7284 / 1.142 |
 | Limiter hysteresis | 3 to 7 mV | 4.758 | 4.28 | 5.753 | schematic | same |
 | Limiter hysteresis, 20 mismatch samples | 3 to 7 mV | 4.647 to 4.979 |  |  | schematic | same |
-| Limiter noise, 1 to 100 MHz, source included | at most 250 uVrms | 120.5 | 98.41 | 146.5 | schematic, .noise | same |
+| Limiter noise, 1 to 100 MHz, source included | at most 250 uVrms | 120.5 | 98.41 | 146.5 | schematic, .noise, limiter alone with SENSE off RFIN (SENSE on RFIN raises it) | same |
 | Limiter start-up after PD | at most 10 us | 1.664 | 1.96 | 1.295 | schematic | same |
 | VCO start-up after PD, lowest VCTRL | at most 2 us | 0.0308 | 0.03869 | 0.02569 | extracted core | 0.02101 / 0.02705 / 0.02101 |
 | Loop filter C1/C2 with VCO input and wiring | at least 100 | 166.6 | 172.3 | 160.2 | extracted core, .ac | 164.6 / 170.3 / 158 |
@@ -65,7 +65,7 @@ Every figure below is from the `signoff run signoff/wurren_hold.toml` of the cle
 | SENSE start-up after PD, 10 mV (project row) | at most 10 us | 6.682 | 8.158 | 5.205 | schematic | same |
 | SENSE supply current (project row, stretch) | at most 45 uA | 46.05 (missed) | 42.43 | 49.64 (missed) | schematic | same |
 
-Every locked row and every project row is met at tt, ss_cold and ff_hot with the extracted core. Two stretch rows are missed: SENSE's duty at 8 mV falls to 27.7% in one of 20 samples, and SENSE draws 46 and 49.6 uA at tt and ff_hot against the 45 uA aimed at, since its comparator has two resistor-loaded stages ahead of the mirror stage. The whole circuit locks to a 10 mV carrier, drops ENABLE 60 to 65 ns after the first missing edge at 10 mV and 100 mV, holds CLKOUT within 0.021% through the pause at every corner and raises ENABLE again 8.2 periods after the carrier returns. From PD's release on a steady 10 mV carrier with VCTRL parked, the whole circuit on the extracted core raised LOCKD once, 22.4 us (tt) and 56.4 us (ss_cold) after the release, and CLKOUT stayed within 0.215% and 0.041% over any ten periods after it (`make acquisition`, commit ccc2743, `doc/recorded.rst`). SENSE toggles once in every period of a steady 10 mV carrier in all 60 mismatch sample runs (0.96 mV sigma of comparator offset at the input, 30 DC samples at tt). The macro draws 292.8 uA while tracking at tt against 450 uA, and 4.9 to 8.0 uA in power-down, nearly all of it the park divider, which holds VCTRL at its park level through PD so that the lock time stays within its row.
+Every locked row and every project row is met at tt, ss_cold and ff_hot with the extracted core. Two stretch rows are missed: SENSE's duty at 8 mV falls to 27.7% in one of 20 samples, and SENSE draws 46 and 49.6 uA at tt and ff_hot against the 45 uA aimed at, since its comparator has two resistor-loaded stages ahead of the mirror stage. The whole circuit locks to a 10 mV carrier, drops ENABLE 60 to 65 ns after the first missing edge at 10 mV and 100 mV, holds CLKOUT within 0.021% through the pause at every corner and raises ENABLE again 8.2 periods after the carrier returns. That pause error holds for the hold bench's start, a locked loop-filter state with the carrier aligned. A pause soon after LOCKD's rise, while C1 still settles on the R C1 tail, leaves a larger error, still within the 0.6% row. From PD's release on a steady 10 mV carrier with VCTRL parked, the whole circuit on the extracted core raised LOCKD once, 22.4 us (tt) and 56.4 us (ss_cold) after the release, and CLKOUT stayed within 0.215% and 0.041% over any ten periods after it (`make acquisition`, commit ccc2743, `doc/recorded.rst`). SENSE toggles once in every period of a steady 10 mV carrier in all 60 mismatch sample runs (0.96 mV sigma of comparator offset at the input, 30 DC samples at tt). The macro draws 292.8 uA while tracking at tt against 450 uA, and 4.9 to 8.0 uA in power-down, nearly all of it the park divider, which holds VCTRL at its park level through PD. The lock time holds from a parked VCTRL, which PD brings to its park level within the park row's time.
 
 Extraction moved the locked start residual most, from 0.004 to 0.006% to 0.009 to 0.022% (0.0215% at ss_cold against 0.03%), and the lock error before the pause from 0.0003 to 0.004% to 0.002 to 0.0135%. LOCKD rises 2.88 us into the ss_cold hold run, 0.7 us before the pause, so the pump's step from 4 to 1 uA is still settling in the last microsecond before it, where VCTRL stands 0.15 to 0.55 mV off C1 (read from the waves of `signoff sim signoff/wurren_hold.toml hold --corner ss_cold`, 2026-12-24, commit e0e9e56, extracted core); why the extracted pump leaves more of that step than the schematic one was not traced. The extracted C1, about 7 pF above the schematic's (`doc/failures.rst`), lengthens the model's lock time by 1.4 to 5.1 us and the park time by 3 us; the extracted ring starts about 10 ns later after PD, and the tracking current rises by 5 uA. With the extracted ring the locked VCTRL at ss_cold is 1.1014 V (the same run's block runs), inside the pump's output range, which ends at VDD - 0.4 V (1.22 V at 1.62 V).
 
@@ -78,7 +78,7 @@ Three design targets of SENSE stay open on the pending list (the window ratio, t
 | VDD, VSS | supply | 1.62 V to 1.98 V, -40 C to 85 C |
 | RFIN | analog input | carrier from the antenna through 1 kohm, 10 mV peak and up, AC-coupled inside |
 | IBIAS | current input | 5 uA from VDD into an NMOS diode |
-| PD | digital input | power-down, active high: every bias current off, VCTRL parked by a divider that draws 5 to 8 uA, LOCKD, ENABLE and CLKOUT low |
+| PD | digital input | power-down, active high: every bias current off, VCTRL parked by a divider that draws 5 to 8 uA, LOCKD, ENABLE and CLKOUT low. PD must be high while VDD ramps, because it is the only reset of the logic and the lock detector. With PD tied low through a supply ramp, LOCKD can rise on a clock far from 13.56 MHz |
 | CLKOUT | digital output | continuous 13.56 MHz clock |
 | LOCKD | digital output | high while the loop is judged locked |
 | ENABLE | digital output | low while the pump is frozen (a pause, or no carrier) |

@@ -16,6 +16,10 @@ START_TOLERANCE = 0.5e-3          # as the VCTRL search's
 EARLIEST_CARRIER = 0.3e-6
 PERIODS_BEFORE_PAUSE = 45         # about 2.3 us for the lock detector and 1 us of locked carrier
 AFTER_PAUSE = 1.0e-6
+# Time-outs are guards against a hung run, about twice the longest run seen on a loaded machine;
+# the work itself is bounded by each deck's stop time and step.
+FIRST_RUN_MINUTES = 20
+HOLD_MINUTES = 90
 
 
 def replica_limiter(corner):
@@ -89,7 +93,8 @@ def same_die_start(corner, vlock, gain, logic_state, tolerance=START_TOLERANCE):
     vctrl = vlock
     for attempt in range(FIRST_RUNS):
         name = "hold_first" if attempt == 0 else f"hold_first_{attempt}"
-        waves = run_waves(first_run_deck(corner, vctrl, logic_state, name), corner.folder, name, minutes=20)
+        waves = run_waves(first_run_deck(corner, vctrl, logic_state, name), corner.folder, name,
+                          minutes=FIRST_RUN_MINUTES)
         points.append((vctrl, vco_frequency(waves, corner.vdd)))
         if abs(points[-1][1] - VCO_HZ) <= tolerance * abs(gain):
             return vctrl, waves, points
@@ -159,7 +164,7 @@ def main():
     else:
         sources = carrier.carrier_sources("Vsource", "source", amplitude, start, pause_start, pause_end, case["tau"])
     waves = run_waves(whole_circuit(corner, vstart, sources, stop, logic_state, waves="hold"), corner.folder, "hold",
-                      minutes=50)
+                      minutes=HOLD_MINUTES)
     lockd_rises = crossings(column(waves, "time"), column(waves, "lockd"), corner.vdd / 2, rising=True)
     if lockd_rises:
         print(f"lockd_rise_us = {lockd_rises[0] * 1e6:.3f}")

@@ -10,6 +10,7 @@ CARRIER_START = 0.3e-6
 STOP = 3.0e-6
 OFFSET = 20e-3
 WINDOW = 0.5e-6
+RUN_MINUTES = 60                  # a guard against a hung run, about twice the longest seen on a loaded machine
 
 
 def tracking_figures(waves, vdd, stop):
@@ -39,7 +40,7 @@ def main():
         runs[name] = whole_circuit(corner, vlock + sign * OFFSET, sources, STOP, logic_state,
                                    title="* Tracking bench: whole circuit", waves=f"tracking_{name}")
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        waves = {name: pool.submit(run_waves, deck, corner.folder, f"tracking_{name}", 25) for name, deck in runs.items()}
+        waves = {name: pool.submit(run_waves, deck, corner.folder, f"tracking_{name}", RUN_MINUTES) for name, deck in runs.items()}
         results = []
         for name, future in waves.items():
             figures = tracking_figures(future.result(), corner.vdd, STOP)

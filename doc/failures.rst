@@ -127,3 +127,9 @@ Figures are from the extracted layouts (``signoff run`` of each block's configur
 - **Schematic faults no longer reach the rows.** Once the top level simulates the extracted blocks, a planted fault in a schematic alone changes no simulated netlist, so the narrow-diode and tenfold-C2 faults would not be caught by the rows they name. Both now change the schematic and the layout alike. One MIM unit stops at 30 x 30 um, so the tenfold C2 is four 27.2 um units below the C1 array.
 - **The park bench named a node that the extracted filter does not have.** ``benches/park.sp`` set initial conditions on the midpoint of the zero resistor's two segments (``r12``), a node of the schematic alone; with the extracted filter in place ngspice stopped on the ``.ic`` line at every corner, and the clean-clone CI run of commit e0e9e56 failed on the park row alone. The initial conditions now name only VCTRL and C1, which both netlists have, and the operating point sets the midpoint between them.
 - **The model read the extracted pump's losses as the filter's R.** The model took R as 1/Re(Y) of VCTRL at 100 MHz. With the drawn pump in place that conductance holds the pump's own losses at 100 MHz (9.5 uS at ss_cold), so R read 36.0 kohm against 54.5 kohm, and the model's phase margin at ss_cold fell from 75.4 to 64.4 deg. R now comes from the C1 branch at 1 MHz and C2 from 10 MHz, and a unit test with a lossy path at 100 MHz holds it to 0.5%.
+
+Continuous integration
+----------------------
+
+- **The hold bench ran out of time in CI.** The CI run of commit 9796a1e took 6,488 s and failed on the specification check, and the part of its output that was kept names no figure of the hold bench among the commands whose figures it printed, while a clean-clone run of the same commit here had passed in 5,120 s. The hold transients of that run took 36 to 41 minutes against a limit of 50 minutes on the transient and 60 on the bench, both set from runs on a less loaded machine, so a machine about a quarter slower crosses them; the kept output does not say which limit ended the run. Fix: the limits are now guards against a hung run at about twice the longest run seen (90 minutes on the hold transient and 100 on the bench, 60 and 80 for the tracking runs, 15 for each of the model's lock cases), and the model bench runs its four lock cases side by side.
+- **A locked start did not shorten the hold run.** To cut the 45 periods of carrier before the pause, a hold run was started with C_LD discharged (LOCKD high) and the logic in the state that a lock leaves once the carrier goes (RELOCK low, taken from a gate-level run through a short carrier burst), with 28 periods before the pause. ENABLE then rose through eight valid pairs 0.6 us after the carrier started, and the 1 uA pump pulled CLKOUT's phase onto REF's for the rest of the lead-in, with VCTRL 0.5 mV (tt) and 0.9 mV (ss_cold) below C1 at first; the start residual read 0.0294% at tt and 0.0463% at ss_cold against 0.03%, and the lock error 0.036% and 0.050% (``signoff sim`` of the hold bench at 10 mV, extracted core, runs not committed). From reset the pump pulls that phase in at 4 uA before LOCKD rises, which is why the 45-period start meets the row. The likely source of the phase step is the alignment, which puts the limited carrier's edges on the buffered CLKOUT while the PFD compares REF with the divider's own output ahead of the buffer; that was not checked. The locked start was not kept.

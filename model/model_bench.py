@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from loop_bench import BenchError, Corner
 from model_loop import margins, worst_margin
@@ -38,8 +39,12 @@ def main():
     # LOCK TIME AND THE SPAN AFTER THE FIRST LOCK
     executable = compile_model(corner.folder, params)
     times, falls, errors = {}, {}, {}
-    for case in LOCK_CASES:
-        times[case], events, start = run_lock_case(executable, corner.folder, case, corner.carrier_mv * 1e-3)
+    # The cases share nothing but the compiled model, so they run side by side, one process each.
+    with ThreadPoolExecutor(max_workers=len(LOCK_CASES)) as pool:
+        runs = {case: pool.submit(run_lock_case, executable, corner.folder, case, corner.carrier_mv * 1e-3)
+                for case in LOCK_CASES}
+    for case, run in runs.items():
+        times[case], events, start = run.result()
         print(f"lock_time_{case}_us = {times[case] * 1e6:.3f}")
         print(f"first_lock_{case}_us = {(first_lock(events, start) - start) * 1e6:.3f}")
         falls[case] = lockd_falls(events, start)

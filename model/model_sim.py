@@ -124,6 +124,7 @@ def lock_time(events, field_on):
     return rises[-1] - field_on
 
 
+LOCK_CASE_MINUTES = 15            # a guard against a hung run; the longest case takes about 2 minutes alone
 LOCK_CASES = {
     # name: PD falls, field on, field off, field back (seconds)
     "field_first": (3e-6, 2e-6, None, None),
@@ -147,7 +148,7 @@ def run_lock_case(executable, folder, case, amplitude):
     """Lock time of one case in seconds, a missing lock counting as the whole window, and the run's
     events with the time its steady carrier starts."""
     scenario, start = lock_scenario(case, amplitude)
-    events = run_model(executable, folder, f"model_lock_{case}", scenario)
+    events = run_model(executable, folder, f"model_lock_{case}", scenario, minutes=LOCK_CASE_MINUTES)
     _, field_on, field_off, _ = LOCK_CASES[case]
     if field_off is not None:
         first = [edge for edge in events.edges("lockd") if field_on <= edge < field_off]

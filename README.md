@@ -16,7 +16,7 @@ WURREN-HOLD is a 13.56 MHz carrier clock-recovery macro in SKY130 for a microcon
 
 ## Results
 
-Every figure below is from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-25 (commit ccc2743; see Run times), which ended SIGNOFF PASS. The run before it, of commit e0e9e56, gave the same figures to the digits shown in every other row but failed on the park row, whose bench did not run on the extracted filter (`doc/failures.rst`). In the run of ccc2743 every bench that holds the charge pump, the loop filter or the VCO simulates them from their layouts, extracted by Magic with their wiring capacitance (source: extracted core); the bias block, limiter, SENSE and lock detector are schematics, and the logic is its gate netlist on kit cells at transistor level. Signoff prints these rows as "met on the schematic", since part of each netlist is still a schematic. Rows whose benches hold none of the drawn blocks say schematic. The last column gives the figures of the last CI run on the schematic core (commit 06393bc), where extraction moved them, and "same" where it did not at the digits shown. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
+Every figure below is from the `signoff run signoff/wurren_hold.toml` of the clean-clone CI run on 2026-12-25 (commit ccc2743; see Run times), which ended SIGNOFF PASS; the clean-clone CI run of commit 8edb238, whose benches differ only in their time-outs and in running the model's lock cases side by side, gave the same figure in every row to the digits shown. The run before ccc2743, of commit e0e9e56, gave the same figures to the digits shown in every other row but failed on the park row, whose bench did not run on the extracted filter (`doc/failures.rst`). In the run of ccc2743 every bench that holds the charge pump, the loop filter or the VCO simulates them from their layouts, extracted by Magic with their wiring capacitance (source: extracted core); the bias block, limiter, SENSE and lock detector are schematics, and the logic is its gate netlist on kit cells at transistor level. Signoff prints these rows as "met on the schematic", since part of each netlist is still a schematic. Rows whose benches hold none of the drawn blocks say schematic. The last column gives the figures of the last CI run on the schematic core (commit 06393bc), where extraction moved them, and "same" where it did not at the digits shown. The limits are the specification's; rows marked project row are the project's own. Figures are at 10 mV unless the row names another amplitude. Rows at tt alone are bound at tt only; where a row has several samples the range is given. Items not met, and items not built, are listed in `signoff/pending`. The model rows come from the model bench (block parameters from transistor runs at that corner, then the real-number model); the logic and flow rows have no corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Schematic, 06393bc (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|---|
@@ -154,9 +154,9 @@ make sense-lag      # SENSE's lag behind REF from 5 mV to 1 V, steady and throug
 
 ## Run times
 
-- The clean-clone CI run of 2026-12-25 (`git clone` of main at commit ccc2743, `.ci/run` with an empty HOME and CI=true, eight cores) exited 0 after 84 minutes (5,024 s) and used 457 minutes of CPU (454 user, 3 system, from `/usr/bin/time -v`). Two whole-circuit acquisition runs (`make acquisition`, one core each) ran beside it, so the eight cores were shared by ten simulations for most of the run. `signoff run signoff/wurren_hold.toml` ended with the line SIGNOFF PASS: the 40 specification items took 68 minutes (4,086 s) and the four planted faults, all caught, 13 minutes (801 s); the three drawn blocks' configurations took under two minutes together. The run of commit e0e9e56 before it took 78 minutes and 417 CPU minutes and failed on the park row (`doc/failures.rst`); the last run on the schematic core (commit 06393bc, nothing else running) took 67 minutes and 426 CPU minutes.
-- This is above the budget of 45 minutes and 200 CPU minutes, and on two cores it would take nearly four hours (457 CPU minutes over two), beyond CI's hard limit of 120 minutes. It is recorded here and not met.
-- What dominates: the seven hold runs, each about 46 minutes in this run (about 4 minutes of VCTRL search, 5 of the first run that corrects it, and 36 to 41 minutes of the 7.7 us whole-circuit transient: 38 at tt, 38.5 at ss_cold and 36.5 at ff_hot at 10 mV, from the run folders' hold.sp and hold.txt times), one core each on a shared machine, so at most about 320 of the 457 CPU minutes; then the three tracking benches, the PFD reset bench, the model benches and the 80 SENSE steady-carrier sample runs.
+- The clean-clone CI run of 2026-12-25 (`git clone` of main at commit 8edb238, `.ci/run` with an empty HOME and CI=true, eight cores, nothing else running) exited 0 after 66 minutes (3,971 s) and used 434 minutes of CPU (431 user, 3 system, from `/usr/bin/time -v`). `signoff run signoff/wurren_hold.toml` ended with the line SIGNOFF PASS: the 40 specification items took 53 minutes (3,193 s) and the four planted faults, all caught, 11 minutes (643 s); the three drawn blocks' configurations took under two minutes together. Every row's figure at every corner and sample range equals the ccc2743 run's to the digits shown in Results (read from the run's figures and run folders). That run, with two acquisition runs beside it, took 84 minutes and 457 CPU minutes; a clean-clone run of commit 9796a1e here took 85 minutes and 550 CPU minutes, and the CI run of that commit on its own machine took 6,488 s and failed with no hold figure printed, most likely on the hold bench's time-outs (`doc/failures.rst`). The time-outs are now guards against a hung run at about twice the longest run seen, and the model bench runs its lock cases side by side.
+- This is above the budget of 45 minutes and 200 CPU minutes, and on two cores it would take over three and a half hours (434 CPU minutes over two), beyond CI's hard limit of 120 minutes. It is recorded here and not met.
+- What dominates: the seven hold runs, 34.7 to 36.8 minutes each in this run (about 6.5 minutes of block runs, VCTRL search and the first run that corrects it, then 28.4 to 30.5 minutes of the 7.7 us whole-circuit transient, from the run folders' file times), one core each, about 250 of the 434 CPU minutes; then the three tracking benches (two 3 us whole-circuit runs each), the PFD reset bench, the model benches and the 80 SENSE steady-carrier sample runs.
 - The VCTRL search and the model's tuning table run one VCO a deck (`doc/recorded.rst`, time step and solver). The whole-circuit transients keep trtol 1, which a kit flip-flop needs at a CK edge (`doc/failures.rst`).
-- The lever left is the logic, whose 1,199 transistors (95 kit cells, 27 flip-flops) dominate every whole-circuit time point: fewer flip-flops, or one counter shared by the no-carrier and freeze counts, would shorten every hold and tracking run. A shorter lead-in would need the hold to start with the lock detector locked as well as the loop filter, and with the logic's state to match: RELOCK is high from reset until ENABLE's first rise, 0.534 us into the run, and the pump's current step follows LOCKD. Neither is built; LOCKD rises only 0.7 us before the pause at ss_cold with the lead-in as it is.
+- The lever left is the logic, whose 1,199 transistors (95 kit cells, 27 flip-flops) dominate every whole-circuit deck. ngspice's own account (`rusage all`) of the hold bench's first-run deck cut to 300 ns at tt, run on 2026-12-25 on the extracted core with other runs beside it, gave 115 s in all: 57 s expanding subcircuits and parameters, 16 s parsing, 21 s for the operating point and 36 s for the transient (9,208 iterations at 2,099 time points). The same deck with the logic replaced by fixed levels took 8.6 s in all, 5.6 s of it transient (6,769 iterations at 1,842 points), so the logic costs about 85% of each transient and nearly all of each deck's set-up. Fewer flip-flops, or one counter shared by the no-carrier and freeze counts, would shorten every hold and tracking run; area-oriented ABC scripts gave no smaller netlist (107 and 108 cells against 95). A hold run started in the locked state, which would have cut the lead-in from 45 to 28 periods, missed the start residual row (0.0294% at tt, 0.0463% at ss_cold against 0.03%) and was not kept (`doc/failures.rst`).
 

@@ -16,7 +16,7 @@ START_TOLERANCE = 0.5e-3          # as the VCTRL search's
 EARLIEST_CARRIER = 0.3e-6
 PERIODS_BEFORE_PAUSE = 45         # about 2.3 us for the lock detector and 1 us of locked carrier
 AFTER_PAUSE = 1.0e-6
-# Time-outs are guards against a hung run, about twice the longest run seen on a loaded machine;
+# Time-outs are guards against a hung run, at least twice the longest run seen on a loaded machine;
 # the work itself is bounded by each deck's stop time and step.
 FIRST_RUN_MINUTES = 20
 HOLD_MINUTES = 90

@@ -40,7 +40,8 @@ def main():
         runs[name] = whole_circuit(corner, vlock + sign * OFFSET, sources, STOP, logic_state,
                                    title="* Tracking bench: whole circuit", waves=f"tracking_{name}")
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        waves = {name: pool.submit(run_waves, deck, corner.folder, f"tracking_{name}", RUN_MINUTES) for name, deck in runs.items()}
+        waves = {name: pool.submit(run_waves, deck, corner.folder, f"tracking_{name}", RUN_MINUTES)
+                 for name, deck in runs.items()}
         results = []
         for name, future in waves.items():
             figures = tracking_figures(future.result(), corner.vdd, STOP)

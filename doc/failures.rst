@@ -132,4 +132,4 @@ Continuous integration
 ----------------------
 
 - **The hold bench ran out of time in CI.** The CI run of commit 9796a1e took 6,488 s and failed on the specification check, and the part of its output that was kept names no figure of the hold bench among the commands whose figures it printed, while a clean-clone run of the same commit here had passed in 5,120 s. The hold transients of that run took 36 to 41 minutes against a limit of 50 minutes on the transient and 60 on the bench, both set from runs on a less loaded machine, so a machine about a quarter slower crosses them; the kept output does not say which limit ended the run. Fix: the limits are now guards against a hung run at about twice the longest run seen (90 minutes on the hold transient and 100 on the bench, 60 and 80 for the tracking runs, 15 for each of the model's lock cases), and the model bench runs its four lock cases side by side.
-- **A locked start did not shorten the hold run.** To cut the 45 periods of carrier before the pause, a hold run was started with C_LD discharged (LOCKD high) and the logic in the state that a lock leaves once the carrier goes (RELOCK low, taken from a gate-level run through a short carrier burst), with 28 periods before the pause. ENABLE then rose through eight valid pairs 0.6 us after the carrier started, and the 1 uA pump pulled CLKOUT's phase onto REF's for the rest of the lead-in, with VCTRL 0.5 mV (tt) and 0.9 mV (ss_cold) below C1 at first; the start residual read 0.0294% at tt and 0.0463% at ss_cold against 0.03%, and the lock error 0.036% and 0.050% (``signoff sim`` of the hold bench at 10 mV, extracted core, runs not committed). From reset the pump pulls that phase in at 4 uA before LOCKD rises, which is why the 45-period start meets the row. The likely source of the phase step is the alignment, which puts the limited carrier's edges on the buffered CLKOUT while the PFD compares REF with the divider's own output ahead of the buffer; that was not checked. The locked start was not kept.
+- **A locked start did not shorten the hold run.** To cut the 45 periods of carrier before the pause, a hold run was started with C_LD discharged (LOCKD high) and the logic in the state that a lock leaves once the carrier goes (RELOCK low, taken from a gate-level run through a short carrier burst), with 28 periods before the pause. ENABLE then rose through eight valid pairs 0.6 us after the carrier started, and the 1 uA pump pulled CLKOUT's phase onto REF's for the rest of the lead-in, with VCTRL 0.5 mV (tt) and 0.9 mV (ss_cold) below C1 at first; the start residual read 0.0294% at tt and 0.0463% at ss_cold against 0.03%, and the lock error 0.036% and 0.050% (``signoff sim`` of the hold bench at 10 mV, extracted core, runs not committed). From reset the pump runs at 4 uA until LOCKD rises, 2.5 to 2.9 us into the run, which is likely why the 45-period start meets the row; the reset start's phase pull-in was not read from its waves. The likely source of the phase step is the alignment, which puts the limited carrier's edges on the buffered CLKOUT while the PFD compares REF with the divider's own output ahead of the buffer; that was not checked. The locked start was not kept.
